@@ -1,0 +1,28 @@
+* ramp reset switch
+.subckt reset_sw vdd vss en tck ramp
+
+* latch the enable
+xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet about 8 to 1
+xclra clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear path, en low
+xclrb ensb rstb clr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and rstb low, which means tck high
+xdrvp ens ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, and its gate area pulls ensb up with vdd at power-up
+xdrvn ens ensb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so ens powers up low
+xkeepp ensb ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outweighs the set leakage, loses to the set nfet
+xkeepn ensb ens vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest, so ensb powers up high
+
+* form rstb = not (tck or not ens)
+xnorpa norm ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area, rstb only drives gates
+xnorpb rstb tck norm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tck gate kept small for the restorer
+xnorna rstb tck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tck gate kept small for the restorer
+xnornb rstb ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area
+
+* drive the discharge gates
+xbufp rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges about 40 fF of stack gate in a few ns
+xbufn rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ release edge is not critical
+
+* empty the ramp
+xtop ramp rst mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.6 kOhm at ss 1.4 V, L = 1 has the lowest off current per width
+xbot mid rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the top device
+xlift mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds mid against nfet leakage
+
+.ends reset_sw
