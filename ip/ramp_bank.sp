@@ -18,7 +18,7 @@ xc5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xinv0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xinv0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xtg0n ramp trim0 plate0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ conducts 0 to 0.6 V, narrow for off current
-xtg0p ramp trimb0 plate0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt closes the gap near 0.7 V at ss 1.4 V
+xtg0p ramp trimb0 plate0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, an lvt device off at vdd leaks pA near VH
 xpark0 plate0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds the plate against leakage
 xu0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
@@ -26,7 +26,7 @@ xu0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xinv1p trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xinv1n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xtg1n ramp trim1 plate1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ conducts 0 to 0.6 V, narrow for off current
-xtg1p ramp trimb1 plate1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt closes the gap near 0.7 V at ss 1.4 V
+xtg1p ramp trimb1 plate1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, an lvt device off at vdd leaks pA near VH
 xpark1 plate1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds the plate against leakage
 xu1a plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xu1b plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -35,7 +35,7 @@ xu1b plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xinv2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xinv2n trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long for low leakage
 xtg2n ramp trim2 plate2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ conducts 0 to 0.6 V, narrow for off current
-xtg2p ramp trimb2 plate2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt closes the gap near 0.7 V at ss 1.4 V
+xtg2p ramp trimb2 plate2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, an lvt device off at vdd leaks pA near VH
 xpark2 plate2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds the plate against leakage
 xu2a plate2 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xu2b plate2 vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -1,5 +1,5 @@
 * ramp reset switch
-.subckt reset_sw vdd vss en tck ramp
+.subckt reset_sw vdd vss en tck ramp rst
 
 * latch the enable
 xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet about 8 to 1
