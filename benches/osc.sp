@@ -25,7 +25,7 @@ set numdgt=15
 set wr_vecnames
 
 * lengthen the run until eight periods fit
-let tstop = 0.25
+let tstop = 0.02
 let rises = 0
 while rises < 9
   let tmax = tstop / 25000

@@ -100,6 +100,40 @@ def osc(folder):
     ]
 
 
+def supply_sweep(folder):
+    limit = 20
+    names = [f"{kind}{index}" for index in range(1, limit + 1)
+             for kind in ("vdd", "settle", "tstop")]
+    config = read_config(folder / "supply.cfg", ["points"], names)
+    points = int(config["points"])
+    if points != config["points"] or not 2 <= points <= limit:
+        raise MeasureError(f"supply.cfg: points must be a whole number from 2 to {limit}")
+
+    # frequency at each supply level
+    frequencies = {}
+    for index in range(1, points + 1):
+        keys = [f"vdd{index}", f"settle{index}", f"tstop{index}"]
+        missing = [key for key in keys if key not in config]
+        if missing:
+            raise MeasureError(f"supply.cfg: missing {', '.join(missing)}")
+        vdd, settle, tstop = (config[key] for key in keys)
+        path = folder / f"supply{index}"
+        wave = measure.read_wrdata(path, ["time", "v(tck)"], end=tstop)
+        tick = measure.period(wave["time"], wave["v(tck)"], vdd, settle, MIN_PERIODS)
+        frequencies[vdd] = 1.0 / tick
+        progress("supply", f"{vdd:g} V: {frequencies[vdd]:.5g} Hz")
+
+    nominal = [vdd for vdd in frequencies if math.isclose(vdd, 1.8)]
+    if not nominal:
+        raise MeasureError("supply.cfg has no 1.8 V point")
+    reference = frequencies[nominal[0]]
+    change = measure.worst_signed([100.0 * (value / reference - 1.0)
+                                   for value in frequencies.values()])
+    return [("change_pct", abs(change)), ("change_signed_pct", change),
+            ("freq_low_hz", frequencies[min(frequencies)]),
+            ("freq_high_hz", frequencies[max(frequencies)])]
+
+
 def startup(folder):
     vdd = supply()
     config = read_config(folder / "startup.cfg", ["ramp_end"], ["tstop"])
@@ -148,16 +182,20 @@ def leak(folder):
 
 
 def spread(folder):
-    config = read_config(folder / "spread.cfg", ["vh", "v0", "cramp", "toverhead"])
+    config = read_config(folder / "spread.cfg", ["vh", "v0", "cramp", "toverhead"], ["vl"])
     wave = load("spread", folder, ["v(ramp)", "i(vchg)"], scale=None)
     if config["toverhead"] < 0:
         raise MeasureError(f"toverhead must not be negative, not {config['toverhead']:g}")
     ramp_time = measure.period_integral(
         wave["v(ramp)"], wave["i(vchg)"], config["cramp"], config["v0"], config["vh"])
-    return [("freq_hz", 1.0 / (ramp_time + config["toverhead"]))]
+    figures = [("freq_hz", 1.0 / (ramp_time + config["toverhead"])),
+               ("vh_v", config["vh"]), ("cramp_pf", config["cramp"] * 1e12)]
+    if "vl" in config:
+        figures.append(("vl_v", config["vl"]))
+    return figures
 
 
-BENCHES = {"osc": osc, "startup": startup, "leak": leak, "spread": spread}
+BENCHES = {"osc": osc, "supply": supply_sweep, "startup": startup, "leak": leak, "spread": spread}
 
 
 def main(arguments):

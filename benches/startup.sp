@@ -1,0 +1,54 @@
+* fossa-tick start-up from a 1 ms supply ramp
+.include $ROOT/ip/fossa_tick.sp
+
+* supplies, the buffer on its own
+vsup vdd 0 pwl 0 0 1m {vdd}
+vbuf vbuf 0 pwl 0 0 1m {vdd}
+
+* en tied to the supply, pins through 10 kOhm
+ven enpin 0 pwl 0 0 1m {vdd}
+ren enpin en 10k
+vtrim0 t0pin 0 0
+rtrim0 t0pin trim0 10k
+vtrim1 t1pin 0 0
+rtrim1 t1pin trim1 10k
+vtrim2 t2pin 0 pwl 0 0 1m {vdd}
+rtrim2 t2pin trim2 10k
+
+xdut vdd 0 en trim0 trim1 trim2 tck fossa_tick
+xload tck 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+set wr_singlescale
+set numdgt=15
+set wr_vecnames
+
+* lengthen the run until five periods follow the first edge
+let tstop = 0.02
+let rises = 0
+while rises < 7
+  let tmax = tstop / 25000
+  tran $&tmax $&tstop 0 $&tmax
+  let half = vecmax(v(vdd)) / 2
+  let high = v(tck) gt half
+  let count = length(high)
+  let steps = high[1,count-1] - high[0,count-2]
+  let rises = mean(steps gt 0.5) * (count - 1)
+  echo startup: $&rises rising edges in $&tstop s
+  if tstop > 150
+    break
+  end
+  if rises < 7
+    let tstop = tstop * 5
+    if rises > 2
+      let tstop = tstop * 9 / (5 * rises)
+    end
+  end
+end
+
+wrdata startup.dat v(tck)
+echo "ramp_end = 1e-3" > startup.cfg
+echo "tstop = $&tstop" >> startup.cfg
+.endc
+.end
