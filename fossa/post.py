@@ -181,21 +181,135 @@ def leak(folder):
     ]
 
 
+SWEEP_START_S, SWEEP_END_S, SWEEP_STOP_S = 20e-3, 120e-3, 130e-3
+BANK_RISE_S, BANK_FALL_S = (125e-3, 126e-3), (128e-3, 129e-3)
+
+
+def window(wave, start, end):
+    time = wave["time"]
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 points between {start:g} and {end:g} s")
+    return {name: values[inside] for name, values in wave.items()}
+
+
+def threshold_level(wave, vdd):
+    """VH: the input level where busy first leaves its settled start level."""
+    sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
+    level = sweep["v(busy)"][0]
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise MeasureError(f"busy is not settled at the sweep start ({level:.3g} V)")
+    direction = "fall" if level > vdd / 2 else "rise"
+    times = measure.crossings(sweep["time"], sweep["v(busy)"], vdd / 2, direction)
+    if len(times) == 0:
+        raise MeasureError("busy never switches during the threshold sweep")
+    return float(np.interp(times[0], sweep["time"], sweep["v(in)"]))
+
+
+def ramp_capacitance(wave):
+    """Bank capacitance from its charging and discharging currents; the
+    difference cancels the steady currents into the node."""
+    currents = []
+    for start, end in (BANK_RISE_S, BANK_FALL_S):
+        # Skip the slope's ends, where the source turns.
+        edge = window(wave, start + 0.1e-3, end - 0.1e-3)
+        slope = np.polyfit(edge["time"], edge["v(bank)"], 1)[0]
+        currents.append((-np.mean(edge["i(vbank)"]), slope))
+    (rise_current, rise_slope), (fall_current, fall_slope) = currents
+    if rise_slope <= 0 or fall_slope >= 0:
+        raise MeasureError("the bank source does not rise and then fall")
+    capacitance = (rise_current - fall_current) / (rise_slope - fall_slope)
+    if capacitance <= 0:
+        raise MeasureError(f"ramp capacitance is not positive ({capacitance:g} F)")
+    return float(capacitance)
+
+
+def estimate_ramp(wave, vdd):
+    """Ramp time, VH and capacitance from the slow sweeps."""
+    vh = threshold_level(wave, vdd)
+    capacitance = ramp_capacitance(wave)
+    sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
+    ramp_time = measure.period_integral(sweep["v(ramp)"], sweep["i(vchg)"], capacitance, 0.0, vh)
+    return ramp_time, vh, capacitance
+
+
+SWEEP_VECTORS = ["time", "v(ramp)", "i(vchg)", "v(in)", "v(busy)", "v(bank)", "i(vbank)"]
+
+
 def spread(folder):
-    config = read_config(folder / "spread.cfg", ["vh", "v0", "cramp", "toverhead"], ["vl"])
-    wave = load("spread", folder, ["v(ramp)", "i(vchg)"], scale=None)
-    if config["toverhead"] < 0:
-        raise MeasureError(f"toverhead must not be negative, not {config['toverhead']:g}")
-    ramp_time = measure.period_integral(
-        wave["v(ramp)"], wave["i(vchg)"], config["cramp"], config["v0"], config["vh"])
-    figures = [("freq_hz", 1.0 / (ramp_time + config["toverhead"])),
-               ("vh_v", config["vh"]), ("cramp_pf", config["cramp"] * 1e12)]
-    if "vl" in config:
-        figures.append(("vl_v", config["vl"]))
-    return figures
+    # The estimate is the ramp time alone, from reset level to VH.
+    ramp_time, vh, capacitance = estimate_ramp(load("spread", folder, SWEEP_VECTORS, end=SWEEP_STOP_S), supply())
+    return [("freq_hz", 1.0 / ramp_time), ("vh_v", vh), ("cramp_pf", capacitance * 1e12)]
 
 
-BENCHES = {"osc": osc, "supply": supply_sweep, "startup": startup, "leak": leak, "spread": spread}
+TRANSIMPEDANCE_OHM = 1e12
+CHARGE_GRID = 4000
+
+
+def integration_window(frequency, ramp_time):
+    """|H(f)|^2 of integrating over one ramp, in s^2."""
+    return (np.sin(np.pi * frequency * ramp_time) / (np.pi * frequency)) ** 2
+
+
+def band_integral(frequency, density):
+    """Integrate a one-sided density on a log grid, trapezoid in log f."""
+    log_f = np.log(frequency)
+    return float(np.trapezoid(density * frequency, log_f))
+
+
+def trip_slew(wave, vdd):
+    """Largest slew of busy in V/s during the threshold sweep."""
+    sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
+    slope = np.abs(np.gradient(sweep["v(busy)"], sweep["time"]))
+    if np.ptp(sweep["v(busy)"]) < 0.8 * vdd:
+        raise MeasureError("busy does not switch fully during the threshold sweep")
+    return float(slope.max())
+
+
+def operating_points_converged(folder):
+    """Fail when ngspice gave up on an operating point and went on.
+
+    After source stepping fails ngspice falls back to a pseudo-transient,
+    which can end on a state that is not a DC solution, and a noise
+    analysis then runs on it without complaint.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing, so the operating points can't be checked")
+    if "source stepping failed" in log.read_text(errors="replace"):
+        raise MeasureError(f"{log}: an operating point did not converge (source stepping failed)")
+
+
+def jitter(folder):
+    vdd = supply()
+    operating_points_converged(folder)
+    sweeps = load("jitter", folder, SWEEP_VECTORS, end=SWEEP_STOP_S)
+    source = load("jitter_isrc", folder, ["frequency", "onoise_spectrum"], scale="frequency")
+    compare = load("jitter_cmp", folder, ["frequency", "onoise_spectrum"], scale="frequency")
+    ramp_time, vh, capacitance = estimate_ramp(sweeps, vdd)
+    current = capacitance * vh / ramp_time
+
+    # Interpolate the current noise onto a fine log grid, because the
+    # integration window has nulls every 1/T.
+    frequency = source["frequency"]
+    density = (source["onoise_spectrum"] / TRANSIMPEDANCE_OHM) ** 2
+    fine = np.geomspace(frequency[0], frequency[-1], CHARGE_GRID * 10)
+    fine_density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density)))
+    charge_variance = band_integral(fine, fine_density * integration_window(fine, ramp_time))
+    sigma_source = math.sqrt(charge_variance) / current
+
+    # Turn the noise on busy into time through busy's slew at the trip, as
+    # the slow input ramp showed it.
+    busy_variance = band_integral(compare["frequency"], compare["onoise_spectrum"] ** 2)
+    sigma_compare = math.sqrt(busy_variance) / trip_slew(sweeps, vdd)
+
+    cycle = math.hypot(sigma_source, sigma_compare) / ramp_time
+    return [("cycle_pct", 100.0 * cycle), ("source_pct", 100.0 * sigma_source / ramp_time),
+            ("comparator_pct", 100.0 * sigma_compare / ramp_time)]
+
+
+BENCHES = {"osc": osc, "supply": supply_sweep, "startup": startup, "leak": leak, "spread": spread,
+           "jitter": jitter}
 
 
 def main(arguments):

@@ -20,32 +20,67 @@ REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "fossa_tick.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
+# Devices that ip/*.sp uses: kind, and the lengths swept at SWEEP_W_UM. The
+# first length is the device's minimum.
 DEVICES = {
-    "nfet_01v8": ("n", 0.15),
-    "nfet_01v8_lvt": ("n", 0.15),
-    "pfet_01v8": ("p", 0.15),
-    "pfet_01v8_hvt": ("p", 0.15),
-    "pfet_01v8_lvt": ("p", 0.35),
+    "nfet_01v8": ("n", (0.15, 0.5, 1.0, 2.0, 4.0)),
+    "nfet_01v8_lvt": ("n", (0.15, 0.25, 0.5, 1.0, 2.0)),
+    "pfet_01v8": ("p", (0.15, 0.35, 0.5, 1.0, 2.0, 4.0)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 2.0, 4.0)),
+    "nfet_05v0_nvt": ("n", (0.9, 2.0, 4.0)),
 }
-LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-VGS_START, VGS_STOP, VGS_STEP = -0.6, 0.4, 0.05
+SWEEP_W_UM = 1.0
+
+# Each (device, W, L) that ip/*.sp uses is swept at its own width too,
+# because the leakage per um of a narrow device differs several times from
+# the 1 um figure (a 0.42/0.35 pfet_01v8 leaks about 40 times more per um).
+NETLIST_GEOMETRIES = (
+    ("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 1.0, 0.15), ("nfet_01v8", 0.42, 0.5),
+    ("nfet_01v8", 1.0, 0.5), ("nfet_01v8", 0.42, 1.0), ("nfet_01v8", 0.5, 1.0),
+    ("nfet_01v8", 2.0, 1.0), ("nfet_01v8", 0.42, 4.0),
+    ("nfet_01v8_lvt", 0.42, 0.15), ("nfet_01v8_lvt", 3.0, 0.15),
+    ("nfet_01v8_lvt", 2.0, 0.25), ("nfet_01v8_lvt", 0.42, 0.5),
+    ("pfet_01v8", 0.42, 0.35), ("pfet_01v8", 2.0, 0.35), ("pfet_01v8", 0.42, 0.5),
+    ("pfet_01v8", 1.0, 0.5), ("pfet_01v8", 0.42, 1.0), ("pfet_01v8", 0.42, 4.0),
+    ("pfet_01v8_lvt", 0.42, 0.35), ("pfet_01v8_lvt", 2.0, 0.35),
+    ("pfet_01v8_lvt", 1.0, 2.0),
+    ("nfet_05v0_nvt", 1.0, 2.0),
+)
+
+# The gate sweep reaches -2 V so that a gate held at one rail while the
+# channel sits near the other (super-cutoff) stays inside the table, and the
+# highest supply so that the on-resistance of a switch can be read from it.
+VGS_START, VGS_STOP, VGS_STEP = -2.0, 1.95, 0.05
+LEAK_VDS_LOW = 0.1
+LEAK_VDS_COARSE_STEP = 0.25
 VDS_STEP = 0.05
 DIFFUSION_UM = 0.29
-LOADS_FF = (1, 3, 10, 30)
+LOADS_FF = (3, 10)
+
+# Diode-connected sweep: gate on drain, from DIODE_STEP to DIODE_STOP
+DIODE_STOP, DIODE_STEP = 0.5, 0.005
+
+# MIM squares (um) whose two capacitances give the area capacitance and the
+# edge growth; lib sections that carry each cap corner
+MIM_SIDES_UM = (5.0, 20.0)
+MIM_SECTIONS = {"typical": "tt", "high": "hh", "low": "ll"}
 VTC_TT_SUPPLIES = (1.4, 1.8, 1.95)
 
 # Junction test diffusions (area um2, perimeter um): a square and a long stripe
 JUNCTION_SHAPES = ((1.0e4, 400.0), (1.0e3, 4001.0))
 
-# DLS edge windows in seconds (fall of out, rise of out) at 30 fF
-DLS_WINDOWS = {"tt": (4.0, 40.0), "ss": (300.0, 1200.0), "ff": (0.25, 4.0)}
+# DLS edge windows in seconds (fall of out, rise of out) at the largest load
+# Longer ss windows take steps so large that the picoamp nodes drift
+DLS_WINDOWS = {"tt": (4.0, 40.0), "ss": (30.0, 120.0), "ff": (0.25, 4.0)}
 DLS_STEPS_PER_WINDOW = 4000
 SETTLE_TOLERANCE_V = 1e-3
 INTERNAL_SETTLE_TOLERANCE_V = 5e-3
 
-# DLS threshold ramp, seconds for 0 to VDD and back
-VTC_PERIODS = {"tt": 64.0, "ss": 2560.0, "ff": 8.0}
-VTC_STEPS_PER_PERIOD = 16000
+# DLS threshold ramp, seconds for 0 to VDD and back; a second copy runs the
+# ramp four times faster
+VTC_PERIODS = {"tt": 1.5, "ss": 30.0, "ff": 0.06}
+VTC_RATE_FACTOR = 4
+VTC_STEPS_PER_PERIOD = 4000
 
 NGSPICE_TIMEOUT_S = 900
 LOG_PROBLEMS = re.compile(
@@ -53,16 +88,24 @@ LOG_PROBLEMS = re.compile(
     r"no convergence|fatal",
     re.IGNORECASE,
 )
-TEXT_COLUMNS = {"corner", "device", "edge", "junction"}
-TABLES = ("leak_vgs", "leak_vds", "junction", "dls_delay", "dls_vtc")
+# A failed stepping method is harmless when ngspice reports that a later
+# method found the operating point
+RECOVERED = (
+    (re.compile(r"dynamic gmin stepping failed", re.IGNORECASE),
+     re.compile(r"(true gmin|source) stepping completed", re.IGNORECASE)),
+)
+TEXT_COLUMNS = {"corner", "device", "edge", "junction", "stage", "cap_corner"}
+TABLES = ("leak_vgs", "leak_vds", "leak_diode", "junction", "mim", "dls_delay", "dls_vtc")
 COLUMNS = {
-    "leak_vgs": ("corner", "device", "l_um", "vgs", "vds", "id_per_um"),
-    "leak_vds": ("corner", "device", "l_um", "vds", "id_per_um"),
+    "leak_vgs": ("corner", "device", "w_um", "l_um", "vgs", "vds", "id_per_um"),
+    "leak_vds": ("corner", "device", "w_um", "l_um", "vds", "id_per_um"),
+    "leak_diode": ("corner", "device", "w_um", "l_um", "v", "id_per_um"),
+    "mim": ("corner", "cap_corner", "w_um", "l_um", "cap_f"),
     "junction": ("corner", "junction", "device", "per_um2", "per_um"),
-    "dls_delay": ("corner", "load_ff", "edge", "delay_s", "transition_s",
+    "dls_delay": ("corner", "stage", "load_ff", "edge", "delay_s", "transition_s",
                   "v_high", "v_low", "supply_charge_c"),
-    "dls_vtc": ("corner", "vdd", "v_rise_threshold", "v_fall_threshold",
-                "v_high", "v_low", "ramp_s", "rate_shift_v"),
+    "dls_vtc": ("corner", "stage", "vdd", "ramp_s", "rate_v_per_s", "v_rise_threshold",
+                "v_fall_threshold", "v_high", "v_low"),
 }
 
 
@@ -80,6 +123,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    cap: str = "typical"
 
 
 @dataclass(frozen=True)
@@ -89,11 +133,24 @@ class Fet:
     l: float
 
 
+# One DLS inverter as ip/dls_schmitt.sp draws it: header mnh and footer mpf
+# with their bodies on their own sources, pull-up mpu, pull-down mnd, and in
+# the first stage the power-up hold capacitor mhold from out to vdd.
 DLS_DEFAULTS = {
-    "mnh": Fet("nfet_01v8_lvt", 0.42, 0.5),
-    "mpu": Fet("pfet_01v8_lvt", 0.42, 0.35),
+    "mnh": Fet("nfet_01v8_lvt", 3.0, 0.15),
+    "mpu": Fet("pfet_01v8", 0.42, 0.35),
     "mnd": Fet("nfet_01v8_lvt", 0.42, 0.5),
     "mpf": Fet("pfet_01v8_lvt", 0.42, 0.35),
+    "mhold": Fet("pfet_01v8", 0.42, 1.0),
+    "mpu_bulk": "y",
+}
+
+# The first stage compares the ramp (its thresholds set the ramp window); the
+# second has an lvt pull-up on the vdd body and no hold capacitor.
+DLS_STAGES = {
+    "first": DLS_DEFAULTS,
+    "second": dict(DLS_DEFAULTS, mpu=Fet("pfet_01v8_lvt", 0.42, 0.35), mpu_bulk="vdd",
+                   mhold=None),
 }
 
 
@@ -112,9 +169,12 @@ def locked_corners(path=LIMITS):
     for entry in data.get("corner", []):
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]),
-                            float(entry["vdd"]), float(entry["temp"]))
+                            float(entry["vdd"]), float(entry["temp"]),
+                            str(entry.get("cap", "typical")))
         except (KeyError, TypeError, ValueError) as exc:
             raise TableError(f"{path}: bad [[corner]] entry {entry!r}") from exc
+        if corner.cap not in MIM_SECTIONS:
+            raise TableError(f"{path}: corner {corner.name} has unknown cap corner {corner.cap}")
         corners[corner.name] = corner
     for name in ("tt", "ss", "ff"):
         if name not in corners:
@@ -135,7 +195,18 @@ def model_library(kit="sky130A", pdk_root=None):
 def lengths_for(device):
     if device not in DEVICES:
         raise KeyError(f"unknown device {device}")
-    return (DEVICES[device][1],) + LENGTHS
+    return DEVICES[device][1]
+
+
+def geometries():
+    # The W = 1 um length sweep of each device, then the netlist sizes
+    fets = [Fet(device, SWEEP_W_UM, length) for device in DEVICES for length in lengths_for(device)]
+    for device, w, l in NETLIST_GEOMETRIES:
+        if device not in DEVICES:
+            raise KeyError(f"netlist geometry uses unknown device {device}")
+        if Fet(device, w, l) not in fets:
+            fets.append(Fet(device, w, l))
+    return fets
 
 
 def grid(start, stop, step):
@@ -161,10 +232,10 @@ def fet_line(name, drain, gate, source, bulk, fet, geometry=None):
             f"w={fet.w:.6g} l={fet.l:.6g} {geometry}")
 
 
-def deck_header(title, corner, library, options=""):
+def deck_header(title, corner, library, options="", section=None):
     return [
         title,
-        f".lib {library} {corner.process}",
+        f".lib {library} {section or corner.process}",
         f".option gmin=1e-16 abstol=1e-16 chgtol=1e-18 {options}".rstrip(),
         f".temp {corner.temp:g}",
     ]
@@ -176,19 +247,33 @@ def control_block(lines):
 
 
 def dls_inverter_subckt(name="fossa_dls_inv", mnh=None, mpu=None, mnd=None,
-                        mpf=None):
+                        mpf=None, mhold=None, mpu_bulk=None):
+    # Nodes as in ip/dls_schmitt.sp: y is the header source (top), x the
+    # footer source (foot); mnh and mpf carry their bodies on y and x.
     mnh = mnh or DLS_DEFAULTS["mnh"]
     mpu = mpu or DLS_DEFAULTS["mpu"]
     mnd = mnd or DLS_DEFAULTS["mnd"]
     mpf = mpf or DLS_DEFAULTS["mpf"]
-    return [
+    mpu_bulk = mpu_bulk or DLS_DEFAULTS["mpu_bulk"]
+    if mpu_bulk not in ("y", "vdd"):
+        raise TableError(f"pull-up body must be on y or vdd, not {mpu_bulk}")
+    lines = [
         f".subckt {name} in out vdd vss",
-        fet_line("mnh", "vdd", "out", "y", "vss", mnh),
-        fet_line("mpu", "out", "in", "y", "vdd", mpu),
+        fet_line("mnh", "vdd", "out", "y", "y", mnh),
+        fet_line("mpu", "out", "in", "y", mpu_bulk, mpu),
         fet_line("mnd", "out", "in", "x", "vss", mnd),
-        fet_line("mpf", "vss", "out", "x", "vdd", mpf),
-        ".ends",
+        fet_line("mpf", "vss", "out", "x", "x", mpf),
     ]
+    if mhold is not None:
+        lines.append(fet_line("mhold", "vdd", "out", "vdd", "vdd", mhold))
+    return lines + [".ends"]
+
+
+def stage_subckts(stages):
+    lines = []
+    for stage, sizes in stages.items():
+        lines += dls_inverter_subckt(f"fossa_dls_{stage}", **sizes)
+    return lines
 
 
 # ngspice runs
@@ -211,8 +296,7 @@ def run_ngspice(folder, lines, outputs, spinit):
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{folder}: ngspice ran over {NGSPICE_TIMEOUT_S} s") from exc
     (folder / "deck.log").write_text(result.stdout)
-    problems = [line.strip() for line in result.stdout.splitlines()
-                if LOG_PROBLEMS.search(line)]
+    problems = log_problems(result.stdout)
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit status {result.returncode}"
         raise SimulationError(f"{folder}: ngspice failed: {detail}")
@@ -220,6 +304,17 @@ def run_ngspice(folder, lines, outputs, spinit):
         if not (folder / name).is_file():
             raise SimulationError(f"{folder}: ngspice wrote no {name}")
     return folder
+
+
+def log_problems(text):
+    problems = []
+    for line in text.splitlines():
+        if not LOG_PROBLEMS.search(line):
+            continue
+        if any(failure.search(line) and recovery.search(text) for failure, recovery in RECOVERED):
+            continue
+        problems.append(line.strip())
+    return problems
 
 
 def read_wrdata(path, count):
@@ -252,17 +347,27 @@ def leak_devices():
     # and the bulk goes straight to ground, so the drain and source junctions
     # and GIDL are kept out of the measured channel current.
     lines, probes = [], []
-    for device, (kind, _) in DEVICES.items():
-        for index, length in enumerate(lengths_for(device)):
-            tag = f"{device}_{index}"
-            if kind == "n":
-                lines.append(fet_line(tag, "dn", "gn", f"s_{tag}", "0", Fet(device, 1.0, length)))
-                lines.append(f"vs_{tag} s_{tag} 0 0")
-            else:
-                lines.append(fet_line(tag, "dp", "gp", f"s_{tag}", "0", Fet(device, 1.0, length)))
-                lines.append(f"vs_{tag} 0 s_{tag} 0")
-            probes.append((device, length, f"i(vs_{tag})"))
+    for index, fet in enumerate(geometries()):
+        tag = f"{fet.device}_{index}"
+        kind = DEVICES[fet.device][0]
+        if kind == "n":
+            lines.append(fet_line(tag, "dn", "gn", f"s_{tag}", "0", fet))
+            lines.append(f"vs_{tag} s_{tag} 0 0")
+        else:
+            lines.append(fet_line(tag, "dp", "gp", f"s_{tag}", "0", fet))
+            lines.append(f"vs_{tag} 0 s_{tag} 0")
+        probes.append((fet, f"i(vs_{tag})"))
     return lines, probes
+
+
+def leak_vds_values(corner):
+    # A low drain voltage, VDD / 2, every supply the corner's threshold deck
+    # runs at, and a coarse grid between so that a mirror output can be read
+    # over the whole ramp
+    values = {LEAK_VDS_LOW, round(corner.vdd / 2, 6), round(corner.vdd, 6)}
+    values |= {round(vdd, 6) for vdd in vtc_supplies(corner)}
+    values |= set(grid(LEAK_VDS_LOW, max(vtc_supplies(corner)), LEAK_VDS_COARSE_STEP))
+    return tuple(sorted(values))
 
 
 def mirrored_drive(vgs, vds):
@@ -278,9 +383,9 @@ def mirrored_drive(vgs, vds):
 
 def leak_vgs_rows(corner, library, spinit, work):
     devices, probes = leak_devices()
-    vectors = " ".join(probe for _, _, probe in probes)
+    vectors = " ".join(probe for _, probe in probes)
     vgs_values = grid(VGS_START, VGS_STOP, VGS_STEP)
-    vds_values = (corner.vdd, corner.vdd / 2)
+    vds_values = leak_vds_values(corner)
     lines = deck_header(f"fossa leak_vgs {corner.name}", corner, library)
     lines += mirrored_drive(0.0, vds_values[0]) + devices
     control = []
@@ -295,17 +400,18 @@ def leak_vgs_rows(corner, library, spinit, work):
     for index, vds in enumerate(vds_values):
         data = read_wrdata(folder / outputs[index], len(probes))
         check_scale(data[:, 0], vgs_values, folder / outputs[index])
-        for column, (device, length, _) in enumerate(probes, start=1):
+        for column, (fet, _) in enumerate(probes, start=1):
             for vgs, current in zip(vgs_values, data[:, column]):
-                rows.append({"corner": corner.name, "device": device, "l_um": length,
-                             "vgs": vgs, "vds": round(vds, 6), "id_per_um": current})
+                rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
+                             "l_um": fet.l, "vgs": vgs, "vds": vds,
+                             "id_per_um": current / fet.w})
     return rows
 
 
 def leak_vds_rows(corner, library, spinit, work):
     devices, probes = leak_devices()
-    vectors = " ".join(probe for _, _, probe in probes)
-    vds_values = vds_grid(corner.vdd)
+    vectors = " ".join(probe for _, probe in probes)
+    vds_values = vds_grid(max(vtc_supplies(corner)))
     lines = deck_header(f"fossa leak_vds {corner.name}", corner, library)
     lines += mirrored_drive(0.0, vds_values[-1]) + devices
     control = [f"dc vd {VDS_STEP} {vds_values[-1] + VDS_STEP / 10:.6g} {VDS_STEP}",
@@ -315,10 +421,40 @@ def leak_vds_rows(corner, library, spinit, work):
     data = read_wrdata(folder / "vds.txt", len(probes))
     check_scale(data[:, 0], vds_values, folder / "vds.txt")
     rows = []
-    for column, (device, length, _) in enumerate(probes, start=1):
+    for column, (fet, _) in enumerate(probes, start=1):
         for vds, current in zip(vds_values, data[:, column]):
-            rows.append({"corner": corner.name, "device": device, "l_um": length,
-                         "vds": vds, "id_per_um": current})
+            rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
+                         "l_um": fet.l, "vds": vds, "id_per_um": current / fet.w})
+    return rows
+
+
+def leak_diode_rows(corner, library, spinit, work):
+    # Gate on drain, as a mirror's input device sits; the source probe and
+    # the grounded bulk are as in the other leakage decks
+    lines, probes = [], []
+    for index, fet in enumerate(geometries()):
+        tag = f"{fet.device}_{index}"
+        if DEVICES[fet.device][0] == "n":
+            lines.append(fet_line(tag, "dn", "dn", f"s_{tag}", "0", fet))
+            lines.append(f"vs_{tag} s_{tag} 0 0")
+        else:
+            lines.append(fet_line(tag, "dp", "dp", f"s_{tag}", "0", fet))
+            lines.append(f"vs_{tag} 0 s_{tag} 0")
+        probes.append((fet, f"i(vs_{tag})"))
+    values = grid(DIODE_STEP, DIODE_STOP, DIODE_STEP)
+    header = deck_header(f"fossa leak_diode {corner.name}", corner, library)
+    header += [f"vd dn 0 {DIODE_STEP:.6g}", "ed dp 0 dn 0 -1"]
+    control = [f"dc vd {DIODE_STEP:.6g} {DIODE_STOP + DIODE_STEP / 10:.6g} {DIODE_STEP:.6g}",
+               f"wrdata diode.txt {' '.join(probe for _, probe in probes)}"]
+    folder = run_ngspice(work / f"{corner.name}_leak_diode",
+                         header + lines + control_block(control), ["diode.txt"], spinit)
+    data = read_wrdata(folder / "diode.txt", len(probes))
+    check_scale(data[:, 0], values, folder / "diode.txt")
+    rows = []
+    for column, (fet, _) in enumerate(probes, start=1):
+        for value, current in zip(values, data[:, column]):
+            rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
+                         "l_um": fet.l, "v": value, "id_per_um": current / fet.w})
     return rows
 
 
@@ -367,11 +503,44 @@ def junction_rows(corner, library, spinit, work):
     return rows
 
 
+# MIM capacitance
+
+def mim_rows(corner, library, spinit, work):
+    # Read C from the current of a 1 V, 1 kHz AC source on each square, with
+    # the lib section that carries the corner's cap corner
+    section = MIM_SECTIONS[corner.cap]
+    lines = deck_header(f"fossa mim {corner.name}", corner, library, section=section)
+    probes = []
+    for index, side in enumerate(MIM_SIDES_UM):
+        lines += [f"vc{index} top{index} 0 dc 0 ac 1",
+                  f"xc{index} top{index} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+        probes.append(f"i(vc{index})")
+    control = ["ac lin 1 1k 1k",
+               f"wrdata mim.txt {' '.join(f'imag({probe})' for probe in probes)}"]
+    folder = run_ngspice(work / f"{corner.name}_mim", lines + control_block(control),
+                         ["mim.txt"], spinit)
+    data = read_wrdata(folder / "mim.txt", len(probes))
+    if data.shape[0] != 1:
+        raise SimulationError(f"{folder}: expected one frequency point")
+    rows = []
+    for index, side in enumerate(MIM_SIDES_UM):
+        capacitance = abs(data[0, 1 + index]) / (2 * math.pi * 1e3)
+        if not 1e-16 < capacitance < 1e-11:
+            raise SimulationError(f"{folder}: {side:g} um square reads {capacitance:.3g} F")
+        rows.append({"corner": corner.name, "cap_corner": corner.cap, "w_um": side,
+                     "l_um": side, "cap_f": capacitance})
+    return rows
+
+
 # DLS inverter delay
 
-def dls_delay_deck(corner, library, windows, sizes):
+def dls_copies(stages):
+    return [(stage, load) for stage in stages for load in LOADS_FF]
+
+
+def dls_delay_deck(corner, library, windows, stages):
     fall_window, rise_window = windows
-    pre = fall_window / 10
+    pre = fall_window / 2
     rise_edge = pre
     fall_edge = pre + fall_window
     stop = fall_edge + rise_window
@@ -381,15 +550,15 @@ def dls_delay_deck(corner, library, windows, sizes):
     # Gear integration is used because trapezoidal rings in the supply current
     # at the picoamp level once the nodes have settled.
     lines = deck_header(f"fossa dls_delay {corner.name}", corner, library, "method=gear")
-    lines += dls_inverter_subckt(**sizes)
+    lines += stage_subckts(stages)
     vectors = []
-    for index, load in enumerate(LOADS_FF):
+    for index, (stage, load) in enumerate(dls_copies(stages)):
         lines += [
             f"vdd{index} vdd{index} 0 {vdd:.6g}",
             f"vin{index} src{index} 0 pwl(0 0 {rise_edge:.9g} 0 {rise_edge + 1e-6:.9g} {vdd:.6g} "
             f"{fall_edge:.9g} {vdd:.6g} {fall_edge + 1e-6:.9g} 0)",
             f"rin{index} src{index} in{index} 10k",
-            f"xinv{index} in{index} out{index} vdd{index} 0 fossa_dls_inv",
+            f"xinv{index} in{index} out{index} vdd{index} 0 fossa_dls_{stage}",
             f"cload{index} out{index} 0 {load}f",
         ]
         vectors += [f"v(in{index})", f"v(out{index})", f"v(xinv{index}.x)",
@@ -447,14 +616,14 @@ def edge_measures(time_s, vin, vout, supply, vdd, edge_time, end, v_high, v_low,
     return t_out - t_in, abs(t_second - t_first), charge
 
 
-def dls_delay_rows(corner, library, spinit, work, sizes=None, attempts=2):
-    sizes = sizes or {}
+def dls_delay_rows(corner, library, spinit, work, stages=None, attempts=2):
+    stages = stages or DLS_STAGES
     windows = DLS_WINDOWS[corner.name] if corner.name in DLS_WINDOWS else DLS_WINDOWS["tt"]
     for attempt in range(attempts):
-        lines, (rise_edge, fall_edge, stop), count = dls_delay_deck(corner, library, windows, sizes)
+        lines, (rise_edge, fall_edge, stop), count = dls_delay_deck(corner, library, windows, stages)
         folder = run_ngspice(work / f"{corner.name}_dls_delay", lines, ["dls.txt"], spinit)
         data = read_wrdata(folder / "dls.txt", count)
-        rows, problems = dls_delay_measure(corner, data, rise_edge, fall_edge, stop)
+        rows, problems = dls_delay_measure(corner, data, rise_edge, fall_edge, stop, stages)
         if not problems:
             return rows
         log(f"{corner.name} dls_delay: " + "; ".join(problems))
@@ -464,12 +633,12 @@ def dls_delay_rows(corner, library, spinit, work, sizes=None, attempts=2):
     raise SimulationError(f"{corner.name} dls_delay: the DLS inverter did not settle")
 
 
-def dls_delay_measure(corner, data, rise_edge, fall_edge, stop):
+def dls_delay_measure(corner, data, rise_edge, fall_edge, stop, stages):
     time_s = data[:, 0]
     rows, problems = [], []
-    for index, load in enumerate(LOADS_FF):
+    for index, (stage, load) in enumerate(dls_copies(stages)):
         vin, vout, vx, vy, supply = (data[:, 1 + 5 * index + k] for k in range(5))
-        label = f"{load} fF"
+        label = f"{stage} stage {load} fF"
         nodes = lambda: [("out", vout, SETTLE_TOLERANCE_V),
                          ("x", vx, INTERNAL_SETTLE_TOLERANCE_V),
                          ("y", vy, INTERNAL_SETTLE_TOLERANCE_V)]
@@ -491,7 +660,7 @@ def dls_delay_measure(corner, data, rise_edge, fall_edge, stop):
                 problems.append(f"{label} output {edge} has no complete crossing")
                 continue
             delay, transition, charge = measures
-            rows.append({"corner": corner.name, "load_ff": load, "edge": edge,
+            rows.append({"corner": corner.name, "stage": stage, "load_ff": load, "edge": edge,
                          "delay_s": delay, "transition_s": transition,
                          "v_high": v_high, "v_low": v_low, "supply_charge_c": charge})
     return rows, problems
@@ -503,66 +672,102 @@ def vtc_supplies(corner):
     return VTC_TT_SUPPLIES if corner.name == "tt" else (corner.vdd,)
 
 
-def dls_vtc_deck(corner, library, period, sizes):
-    # Each supply gets a copy at the full ramp period and one at a quarter of
-    # it, to show how far the ramp rate still moves the thresholds, plus two
-    # copies held at the input rails for the settled levels.
+def vtc_wave(span, vdd):
+    # Hold at 0, rise over span / 2, hold at vdd, fall over span / 2, hold at
+    # 0; each hold is a quarter span. Returns the pwl text and the start and end
+    # of the rising and the falling segment.
+    hold, ramp = span / 4, span / 2
+    times = (0.0, hold, hold + ramp, 2 * hold + ramp, 2 * hold + 2 * ramp, 3 * hold + 2 * ramp)
+    levels = (0.0, 0.0, vdd, vdd, 0.0, 0.0)
+    text = " ".join(f"{time:.9g} {level:.6g}" for time, level in zip(times, levels))
+    return f"pwl({text})", (times[1], times[2]), (times[3], times[4]), times[5]
+
+
+def dls_vtc_deck(corner, library, period, stages):
+    # Each stage and supply gets a copy at the full ramp period and one
+    # VTC_RATE_FACTOR times faster, to show how far the ramp rate moves the
+    # thresholds, plus two copies held at the input rails for the settled levels.
     supplies = vtc_supplies(corner)
-    step = period / 4 / VTC_STEPS_PER_PERIOD
+    spans = (period, period / VTC_RATE_FACTOR)
+    stop = vtc_wave(period, 1.0)[3]
+    step = spans[1] / VTC_STEPS_PER_PERIOD
     lines = deck_header(f"fossa dls_vtc {corner.name}", corner, library, "method=gear")
-    lines += dls_inverter_subckt(**sizes)
-    vectors = []
+    lines += stage_subckts(stages)
+    vectors, copies, nodesets = [], [], []
     for index, vdd in enumerate(supplies):
         lines.append(f"vdd{index} vdd{index} 0 {vdd:.6g}")
-        for tag, span in (("slow", period), ("fast", period / 4)):
-            lines += [f"vin{tag}{index} in{tag}{index} 0 pwl(0 0 {span / 2:.9g} {vdd:.6g} {span:.9g} 0)",
-                      f"x{tag}{index} in{tag}{index} out{tag}{index} vdd{index} 0 fossa_dls_inv"]
-            vectors += [f"v(in{tag}{index})", f"v(out{tag}{index})"]
-        lines += [f"xhigh{index} 0 outhigh{index} vdd{index} 0 fossa_dls_inv",
-                  f"xlow{index} vdd{index} outlow{index} vdd{index} 0 fossa_dls_inv"]
-        vectors += [f"v(outhigh{index})", f"v(outlow{index})"]
-    control = [f"tran {step:.6g} {period:.9g} 0 {step:.6g}",
+        for stage in stages:
+            tag = f"{stage}{index}"
+            for rate, span in enumerate(spans):
+                lines += [f"vin{tag}r{rate} in{tag}r{rate} 0 {vtc_wave(span, vdd)[0]}",
+                          f"x{tag}r{rate} in{tag}r{rate} out{tag}r{rate} vdd{index} 0 "
+                          f"fossa_dls_{stage}"]
+                vectors += [f"v(in{tag}r{rate})", f"v(out{tag}r{rate})"]
+                nodesets.append(f"v(out{tag}r{rate})={vdd:.6g}")
+            lines += [f"xhigh{tag} 0 outhigh{tag} vdd{index} 0 fossa_dls_{stage}",
+                      f"xlow{tag} vdd{index} outlow{tag} vdd{index} 0 fossa_dls_{stage}"]
+            vectors += [f"v(outhigh{tag})", f"v(outlow{tag})"]
+            nodesets += [f"v(outhigh{tag})={vdd:.6g}", f"v(outlow{tag})=0"]
+            copies.append((stage, vdd))
+    # Start from the settled output levels (uic): at ss the operating point
+    # search ends on a half-switched state that then drifts for the whole run
+    lines += [f".ic {' '.join(nodesets[start:start + 8])}" for start in range(0, len(nodesets), 8)]
+    control = [f"tran {step:.6g} {stop:.9g} 0 {step:.6g} uic",
                f"wrdata vtc.txt {' '.join(vectors)}"]
-    return lines + control_block(control), supplies, len(vectors)
+    return lines + control_block(control), copies, spans, len(vectors)
 
 
 def thresholds(time_s, vin, vout, span, mid):
-    t_fall = crossing(time_s, vout, mid, 0.0, -1)
-    t_rise = crossing(time_s, vout, mid, span / 2, 1)
-    if t_fall is None or t_rise is None or t_fall > span / 2 or t_rise > span:
+    # Input levels at which the output crosses mid on the rising and on the
+    # falling input segment; an output that crosses only in the hold after a
+    # segment gives the rail the input stopped at.
+    _, rising, falling, stop = vtc_wave(span, 1.0)
+    t_fall = crossing(time_s, vout, mid, rising[0], -1)
+    if t_fall is None or t_fall > falling[0]:
+        return None
+    t_rise = crossing(time_s, vout, mid, falling[0], 1)
+    if t_rise is None or t_rise > stop:
         return None
     return value_at(time_s, vin, t_fall), value_at(time_s, vin, t_rise)
 
 
-def dls_vtc_rows(corner, library, spinit, work, sizes=None, period=None):
-    sizes = sizes or {}
+def dls_vtc_rows(corner, library, spinit, work, stages=None, period=None):
+    stages = stages or DLS_STAGES
     period = period or VTC_PERIODS.get(corner.name, VTC_PERIODS["tt"])
-    lines, supplies, count = dls_vtc_deck(corner, library, period, sizes)
+    lines, copies, spans, count = dls_vtc_deck(corner, library, period, stages)
     folder = run_ngspice(work / f"{corner.name}_dls_vtc", lines, ["vtc.txt"], spinit)
     data = read_wrdata(folder / "vtc.txt", count)
     time_s = data[:, 0]
     rows = []
-    for index, vdd in enumerate(supplies):
-        base = 1 + 6 * index
-        v_high, v_low = data[0, base + 4], data[0, base + 5]
-        drift = max(np.ptp(data[:, base + 4]), np.ptp(data[:, base + 5]))
+    columns = 2 * len(spans) + 2
+    for index, (stage, vdd) in enumerate(copies):
+        base = 1 + columns * index
+        held = base + 2 * len(spans)
+        label = f"{corner.name} dls_vtc {stage} stage {vdd:g} V"
+        # The held copies start from their .ic levels: judge the second half
+        late = time_s >= time_s[-1] / 2
+        v_high, v_low = data[-1, held], data[-1, held + 1]
+        drift = max(np.ptp(data[late, held]), np.ptp(data[late, held + 1]))
         if drift > SETTLE_TOLERANCE_V:
-            raise SimulationError(f"{corner.name} dls_vtc {vdd:g} V: held copies drift {drift * 1e3:.2f} mV")
+            raise SimulationError(f"{label}: held copies drift {drift * 1e3:.2f} mV")
         if v_high - v_low < 0.1 * vdd:
-            raise SimulationError(f"{corner.name} dls_vtc {vdd:g} V: the output does not switch "
+            raise SimulationError(f"{label}: the output does not switch "
                                   f"(high {v_high:.4f} V, low {v_low:.4f} V)")
         mid = (v_high + v_low) / 2
-        slow = thresholds(time_s, data[:, base], data[:, base + 1], period, mid)
-        fast = thresholds(time_s, data[:, base + 2], data[:, base + 3], period / 4, mid)
-        if slow is None or fast is None:
-            raise SimulationError(f"{corner.name} dls_vtc {vdd:g} V: the output does not cross "
-                                  f"{mid:.4f} V within the ramp")
-        shift = max(abs(slow[0] - fast[0]), abs(slow[1] - fast[1]))
-        log(f"{corner.name} dls_vtc {vdd:g} V: thresholds {slow[0]:.4f} V up, {slow[1]:.4f} V down, "
-            f"{shift * 1e3:.1f} mV from the 4x faster ramp")
-        rows.append({"corner": corner.name, "vdd": vdd, "v_rise_threshold": slow[0],
-                     "v_fall_threshold": slow[1], "v_high": v_high, "v_low": v_low,
-                     "ramp_s": period, "rate_shift_v": shift})
+        found = []
+        for rate, span in enumerate(spans):
+            levels = thresholds(time_s, data[:, base + 2 * rate], data[:, base + 2 * rate + 1],
+                                span, mid)
+            if levels is None:
+                raise SimulationError(f"{label}: the output does not cross {mid:.4f} V within "
+                                      f"the {span:g} s ramp and the hold after it")
+            found.append(levels)
+            rows.append({"corner": corner.name, "stage": stage, "vdd": vdd, "ramp_s": span,
+                         "rate_v_per_s": 2 * vdd / span, "v_rise_threshold": levels[0],
+                         "v_fall_threshold": levels[1], "v_high": v_high, "v_low": v_low})
+        shift = max(abs(found[0][0] - found[1][0]), abs(found[0][1] - found[1][1]))
+        log(f"{label}: thresholds {found[0][0]:.4f} V up, {found[0][1]:.4f} V down, "
+            f"{shift * 1e3:.1f} mV from the {VTC_RATE_FACTOR}x faster ramp")
     return rows
 
 
@@ -643,15 +848,17 @@ def bracket(values, target, label):
     raise ValueError(f"{label} {target:g} cannot be bracketed")
 
 
-def interpolate_leak(rows, corner, device, l_um, vgs, vds):
+def interpolate_leak(rows, corner, device, l_um, vgs, vds, w_um=SWEEP_W_UM):
     # Interpolate ln(current) linearly in vgs and vds and in ln(L), so an
     # exponential subthreshold curve is reproduced exactly between points.
+    # The width must be one the table holds: narrow-width effects do not scale.
     table = {}
     for row in rows:
-        if row.get("corner") == corner and row.get("device") == device and "vgs" in row:
+        if (row.get("corner") == corner and row.get("device") == device and "vgs" in row
+                and math.isclose(row["w_um"], w_um, rel_tol=0, abs_tol=1e-9)):
             table[(row["l_um"], round(row["vgs"], 6), round(row["vds"], 6))] = row["id_per_um"]
     if not table:
-        raise ValueError(f"no leak_vgs rows for {device} at corner {corner}")
+        raise ValueError(f"no leak_vgs rows for {device} W={w_um:g} at corner {corner}")
     lengths = sorted({key[0] for key in table})
     gates = sorted({key[1] for key in table})
     drains = sorted({key[2] for key in table})
@@ -678,14 +885,11 @@ def interpolate_leak(rows, corner, device, l_um, vgs, vds):
     return math.exp(total)
 
 
-def dibl_slope(rows, corner, device, l_um, vgs=0.0):
-    drains = sorted({row["vds"] for row in rows
-                     if row["corner"] == corner and row["device"] == device})
-    if len(drains) < 2:
-        raise ValueError(f"{device} {corner}: fewer than two drain voltages")
-    low, high = drains[0], drains[-1]
-    return (math.log(interpolate_leak(rows, corner, device, l_um, vgs, high))
-            - math.log(interpolate_leak(rows, corner, device, l_um, vgs, low))) / (high - low)
+def dibl_slope(rows, corner, device, l_um, vdd, vgs=0.0, w_um=SWEEP_W_UM):
+    # d ln(I)/d Vds between VDD / 2 and VDD
+    high, low = round(vdd, 6), round(vdd / 2, 6)
+    return (math.log(interpolate_leak(rows, corner, device, l_um, vgs, high, w_um))
+            - math.log(interpolate_leak(rows, corner, device, l_um, vgs, low, w_um))) / (high - low)
 
 
 # Summary of figures
@@ -693,34 +897,38 @@ def dibl_slope(rows, corner, device, l_um, vgs=0.0):
 def summary(build_dir="build/tables"):
     lines = []
     leak = load("leak_vgs", build_dir)
+    supplies = {name: corner.vdd for name, corner in locked_corners().items()}
     corners = [name for name in ("tt", "ss", "ff") if any(row["corner"] == name for row in leak)]
-    lines.append("Ioff per um at Vgs = 0, Vds = VDD (A/um)")
-    for length in (1.0, 4.0):
-        for device in DEVICES:
-            figures = []
-            for name in corners:
-                vdd = max(row["vds"] for row in leak if row["corner"] == name)
-                figures.append(f"{name} {interpolate_leak(leak, name, device, length, 0.0, vdd):.3g}")
-            lines.append(f"  L={length:g} {device}: " + ", ".join(figures))
+    lines.append(f"Ioff per um at Vgs = 0, Vds = VDD, W = {SWEEP_W_UM:g} um (A/um)")
+    for device in DEVICES:
+        for length in lengths_for(device):
+            figures = [f"{name} {interpolate_leak(leak, name, device, length, 0.0, supplies[name]):.3g}"
+                       for name in corners]
+            lines.append(f"  {device} L={length:g}: " + ", ".join(figures))
     lines.append("DIBL slope d ln(I)/d Vds at Vgs = 0 between VDD/2 and VDD (1/V)")
     for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
-        for length in (0.5, 1.0, 2.0, 4.0):
-            figures = [f"{name} {dibl_slope(leak, name, device, length):.3f}" for name in corners]
+        for length in lengths_for(device):
+            figures = [f"{name} {dibl_slope(leak, name, device, length, supplies[name]):.3f}"
+                       for name in corners]
             lines.append(f"  {device} L={length:g}: " + ", ".join(figures))
     lines.append("Junction reverse current at VDD")
     for row in load("junction", build_dir):
         lines.append(f"  {row['corner']} {row['device']} ({row['junction']}): "
                      f"{row['per_um2']:.3g} A/um2, {row['per_um']:.3g} A/um")
+    lines.append("MIM capacitance")
+    for row in load("mim", build_dir):
+        lines.append(f"  {row['corner']} cap {row['cap_corner']} {row['w_um']:g} x {row['l_um']:g} um: "
+                     f"{row['cap_f'] * 1e15:.2f} fF")
     lines.append("DLS inverter edges (delay, 20-80% transition, supply charge)")
     for row in load("dls_delay", build_dir):
-        lines.append(f"  {row['corner']} {row['load_ff']:g} fF {row['edge']}: "
+        lines.append(f"  {row['corner']} {row['stage']} {row['load_ff']:g} fF {row['edge']}: "
                      f"{row['delay_s']:.4g} s, {row['transition_s']:.4g} s, "
                      f"{row['supply_charge_c']:.3g} C (high {row['v_high']:.3f} V, low {row['v_low']:.3f} V)")
     lines.append("DLS inverter thresholds (input rising, input falling)")
     for row in load("dls_vtc", build_dir):
-        lines.append(f"  {row['corner']} {row['vdd']:g} V: {row['v_rise_threshold']:.3f} V, "
-                     f"{row['v_fall_threshold']:.3f} V (out {row['v_low']:.3f} to {row['v_high']:.3f} V, "
-                     f"ramp {row['ramp_s']:g} s, rate shift {row['rate_shift_v'] * 1e3:.1f} mV)")
+        lines.append(f"  {row['corner']} {row['stage']} {row['vdd']:g} V, ramp {row['ramp_s']:g} s "
+                     f"({row['rate_v_per_s']:.3g} V/s): {row['v_rise_threshold']:.3f} V, "
+                     f"{row['v_fall_threshold']:.3f} V (out {row['v_low']:.3f} to {row['v_high']:.3f} V)")
     return "\n".join(lines)
 
 
@@ -731,23 +939,29 @@ BUILDERS = {
     "dls_vtc": dls_vtc_rows,
     "leak_vgs": leak_vgs_rows,
     "leak_vds": leak_vds_rows,
+    "leak_diode": leak_diode_rows,
     "junction": junction_rows,
+    "mim": mim_rows,
 }
 
 
 def check_levels(delay_rows, vtc_rows, corners):
     # Compare the settled levels of the two DLS decks at each corner's own supply
     for corner in corners:
-        delay = [row for row in delay_rows if row["corner"] == corner.name]
-        vtc = [row for row in vtc_rows
-               if row["corner"] == corner.name and math.isclose(row["vdd"], corner.vdd)]
-        if not delay or not vtc:
-            continue
-        for key in ("v_high", "v_low"):
-            gap = abs(delay[0][key] - vtc[0][key])
-            if gap > 5 * SETTLE_TOLERANCE_V:
-                raise SimulationError(f"{corner.name}: {key} differs by {gap * 1e3:.1f} mV "
-                                      "between the delay and threshold decks")
+        for stage in DLS_STAGES:
+            delay = [row for row in delay_rows
+                     if row["corner"] == corner.name and row["stage"] == stage]
+            vtc = [row for row in vtc_rows
+                   if row["corner"] == corner.name and row["stage"] == stage
+                   and math.isclose(row["vdd"], corner.vdd)]
+            if not delay or not vtc:
+                raise SimulationError(f"{corner.name} {stage} stage: no rows to compare the "
+                                      "settled levels of the delay and threshold decks")
+            for key in ("v_high", "v_low"):
+                gap = abs(delay[0][key] - vtc[0][key])
+                if gap > 5 * SETTLE_TOLERANCE_V:
+                    raise SimulationError(f"{corner.name} {stage} stage: {key} differs by "
+                                          f"{gap * 1e3:.1f} mV between the delay and threshold decks")
 
 
 def build(out_dir, corner_names, jobs, work_dir, kit="sky130A"):

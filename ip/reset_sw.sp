@@ -2,7 +2,7 @@
 .subckt reset_sw vdd vss en tck ramp rst
 
 * latch the enable
-xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet about 8 to 1
+xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet 35 to 1 at ss
 xclra clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear path, en low
 xclrb ensb rstb clr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and rstb low, which means tck high
 xdrvp ens ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, and its gate area pulls ensb up with vdd at power-up
@@ -17,11 +17,11 @@ xnorna rstb tck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xnornb rstb ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area
 
 * drive the discharge gates
-xbufp rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges about 40 fF of stack gate in a few ns
+xbufp rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 43 fF of stack gate in 4 ns at ss
 xbufn rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ release edge is not critical
 
 * empty the ramp
-xtop ramp rst mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.6 kOhm at ss 1.4 V, L = 1 has the lowest off current per width
+xtop ramp rst mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.5 kOhm at ss 1.4 V, L = 1 has the lowest off current per um
 xbot mid rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the top device
 xlift mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds mid against nfet leakage
 

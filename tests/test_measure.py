@@ -68,7 +68,7 @@ def test_cases_match_generator(tmp_path):
     load_generator().write_cases(tmp_path)
     generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
     committed = {path.relative_to(CASES) for path in CASES.rglob("*")
-                 if path.is_file() and path.suffix in (".dat", ".cfg")}
+                 if path.is_file() and path.suffix in (".dat", ".cfg", ".log")}
     assert generated == committed
     for name in sorted(generated):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} is stale"
@@ -349,8 +349,25 @@ def test_post_leak(case, pct, ileak_pa):
 def test_post_spread():
     code, figures = run_post("spread", "spread")
     assert code == 0
-    expected = 1.0 / (0.1 * math.log(98.0 / 90.0) + 1e-3)
-    assert figures == pytest.approx({"freq_hz": expected}, rel=1e-5)
+    # 1 pF from 0 to 1 V on (100 - 10 V) pA
+    ramp_time = 0.1 * math.log(100.0 / 90.0)
+    assert figures == pytest.approx({"freq_hz": 1.0 / ramp_time, "vh_v": 1.0, "cramp_pf": 1.0},
+                                    rel=1e-4)
+
+
+def test_post_jitter():
+    code, figures = run_post("jitter", "jitter")
+    assert code == 0
+    # White current noise S through one ramp of T gives a charge variance of
+    # S T / 2; the cycle share is sqrt(S T / 2) / (C VH).
+    ramp_time = 0.1 * math.log(100.0 / 90.0)
+    density = (1e-3 / 1e12) ** 2
+    source = 100.0 * math.sqrt(density * ramp_time / 2.0) / (1e-12 * 1.0)
+    # 1 uV/rtHz on busy over 1 mHz to 100 kHz, through a 1.8 V/ms slew
+    comparator = 100.0 * math.sqrt(1e-12 * 1e5) / 1800.0 / ramp_time
+    assert figures == pytest.approx({"cycle_pct": math.hypot(source, comparator),
+                                     "source_pct": source, "comparator_pct": comparator},
+                                    rel=1e-2)
 
 
 @pytest.mark.parametrize("bench, case", [
@@ -371,8 +388,11 @@ def test_post_spread():
     ("startup", "osc"),
     ("leak", "leak_nan"),
     ("leak", "osc"),
-    ("spread", "spread_range"),
+    ("spread", "spread_no_trip"),
+    ("spread", "spread_cut"),
     ("spread", "leak_in"),
+    ("jitter", "jitter_op_failed"),
+    ("jitter", "spread"),
 ])
 def test_post_broken_input(bench, case):
     code, figures = run_post(bench, case)

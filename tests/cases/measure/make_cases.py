@@ -108,6 +108,51 @@ def table_columns(ramp_voltages, **currents):
         (name, np.asarray(values)) for name, values in currents.items()]
 
 
+# Slow sweeps: the ramp source and the comparator input rise from 0 at 20 ms
+# to VDD at 120 ms; busy falls over 1 ms centred where the input is at VH; the
+# bank source steps up and down over 1 ms, with a steady current into the node.
+SWEEP_VH = 1.0
+SWEEP_CRAMP = 1e-12
+SWEEP_STEADY_A = 5e-12
+BUSY_FALL_S = 1e-3
+
+
+def sweep_current(voltage):
+    # charging current falls from 100 pA at 0 V by 10 pA per volt
+    return (100.0 - 10.0 * voltage) * 1e-12
+
+
+def sweep_columns(trips, stop=0.13):
+    trip = 20e-3 + SWEEP_VH / VDD * 100e-3
+    corners = [0.0, 20e-3, 120e-3, 124e-3, 124.5e-3, 125e-3, 126e-3, 128e-3, 129e-3,
+               trip - BUSY_FALL_S / 2, trip + BUSY_FALL_S / 2, 0.13]
+    time = np.union1d(np.round(np.arange(0.0, 0.13 + 1e-9, 50e-6), 9), corners)
+    time = time[time <= stop]
+    ramp_v = np.interp(time, [0.0, 20e-3, 120e-3], [0.0, 0.0, VDD])
+    busy = np.interp(time, [trip - BUSY_FALL_S / 2, trip + BUSY_FALL_S / 2], [VDD, 0.0])
+    if not trips:
+        busy = np.full_like(time, VDD)
+    bank = np.interp(time, [0.0, 124e-3, 124.5e-3, 125e-3, 126e-3, 128e-3, 129e-3],
+                     [0.8, 0.8, 0.2, 0.2, 1.4, 1.4, 0.2])
+    # The bank source takes the steady current and gives C dV/dt.
+    bank_current = SWEEP_STEADY_A - SWEEP_CRAMP * np.gradient(bank, time)
+    return [("time", time), ("v(ramp)", ramp_v), ("i(vchg)", sweep_current(ramp_v)),
+            ("v(in)", ramp_v), ("v(busy)", busy), ("v(bank)", bank), ("i(vbank)", bank_current)]
+
+
+# White noise at the outputs of the two noise analyses: the ramp current read
+# through 1e12 Ohm, and busy.
+SOURCE_NOISE_V = 1e-3
+COMPARATOR_NOISE_V = 1e-6
+LOG_GOOD = NOTICE + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+LOG_FAILED = NOTICE + "Note: Starting source stepping\nWarning: source stepping failed\n"
+
+
+def noise_columns(level):
+    frequency = 10.0 ** np.arange(-3.0, 5.01, 0.1)
+    return [("frequency", frequency), ("onoise_spectrum", np.full_like(frequency, level))]
+
+
 def replace_row(text, row, old, new):
     lines = text.split("\n")
     assert old in lines[row]
@@ -171,12 +216,16 @@ def cases():
     leak_nan = files["leak_out/leak.dat"]
     files["leak_nan/leak.dat"] = replace_row(leak_nan, 5, leak_nan.split("\n")[5].split()[2], "-nan")
 
-    # charging-current table for the period estimate
-    spread = wrdata_text(table_columns(voltages, **{"i(vchg)": (100.0 - 10.0 * voltages) * 1e-12}))
-    files["spread/spread.dat"] = spread
-    files["spread/spread.cfg"] = config_text({"vh": 1.0, "v0": 0.2, "cramp": 1e-12, "toverhead": 1e-3})
-    files["spread_range/spread.dat"] = spread
-    files["spread_range/spread.cfg"] = config_text({"vh": 1.5, "v0": 0.2, "cramp": 1e-12, "toverhead": 1e-3})
+    # slow sweeps for the period estimate and the jitter estimate
+    sweeps = sweep_columns(trips=True)
+    files["spread/spread.dat"] = wrdata_text(sweeps)
+    files["spread_no_trip/spread.dat"] = wrdata_text(sweep_columns(trips=False))
+    files["spread_cut/spread.dat"] = wrdata_text(sweep_columns(trips=True, stop=0.1))
+    for case, log in (("jitter", LOG_GOOD), ("jitter_op_failed", LOG_FAILED)):
+        files[f"{case}/jitter.dat"] = wrdata_text(sweeps)
+        files[f"{case}/jitter_isrc.dat"] = wrdata_text(noise_columns(SOURCE_NOISE_V))
+        files[f"{case}/jitter_cmp.dat"] = wrdata_text(noise_columns(COMPARATOR_NOISE_V))
+        files[f"{case}/run.log"] = log
     return files
 
 
