@@ -10,11 +10,8 @@ vprobe probe 0 dc 0 ac 1
 xprobe vdd 0 probe pcmp pbusy dls_schmitt
 xprestore vdd 0 pcmp ptck restorer
 
-* Start the operating points from the state at mid-ramp: without these the
-* solver falls back to a pseudo-transient and ends on a wrong state, with
-* the comparators half way.
-.nodeset v(busy)=1.8 v(cmp)=0 v(tck)=0 v(cmpload)=1.8 v(busyload)=0
-.nodeset v(pbusy)=1.8 v(pcmp)=0 v(ptck)=0
+* start the probe at rest as well
+.nodeset v(pbusy)={vdd} v(pcmp)=0 v(ptck)=0
 
 .control
 set num_threads=1

@@ -28,7 +28,10 @@ set wr_vecnames
 let tstop = 0.02
 let rises = 0
 while rises < 7
-  let tmax = tstop / 25000
+  * Keep the step under 1e-5 of the run. With larger steps the restorer's
+  * regenerative edge can land half way and the integrator rings, which shows
+  * as a double tck edge that a run with four times finer steps does not show.
+  let tmax = tstop / 100000
   tran $&tmax $&tstop 0 $&tmax
   let half = vecmax(v(vdd)) / 2
   let high = v(tck) gt half

@@ -17,3 +17,7 @@ xload vdd 0 bank cmpload busyload dls_schmitt
 xswitch vdd 0 vdd 0 bank rst reset_sw
 xfeed vdd 0 bank dls_isrc
 cwire bank 0 20f
+
+* Start the operating point from the resting state. Without this the solver
+* falls back to a pseudo-transient and can end with the comparators half way.
+.nodeset v(busy)={vdd} v(cmp)=0 v(tck)=0 v(cmpload)={vdd} v(busyload)=0

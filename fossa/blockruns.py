@@ -1,8 +1,5 @@
 # Restorer and current cell block runs
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -43,34 +40,7 @@ def log(message):
 
 # ngspice runs
 
-def run_deck(folder, lines, outputs, spinit):
-    """Run one deck in a fresh folder and check its log and outputs.
-
-    No wall-clock limit is set: every deck is bounded by its stop time and
-    maximum step instead.
-    """
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
-    (folder / "deck.log").write_text(result.stdout)
-    problems = [line.strip() for line in result.stdout.splitlines()
-                if tables.LOG_PROBLEMS.search(line)]
-    if result.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or f"exit status {result.returncode}"
-        raise SimulationError(f"{folder}: ngspice failed: {detail}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise SimulationError(f"{folder}: ngspice wrote no {name}")
-    return folder
+run_deck = tables.run_ngspice
 
 
 @dataclass(frozen=True)

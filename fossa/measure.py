@@ -249,3 +249,30 @@ def period_integral(voltages, currents, capacitance, v_start, v_end):
     with np.errstate(divide="ignore", invalid="ignore"):
         factor = np.where(np.abs(change) < 1e-9, 1.0 - 0.5 * change, np.log1p(change) / change)
     return float(capacitance * np.sum(np.diff(grid) / first * factor))
+
+
+def startup_figures(time, tck, vdd, ramp_end, min_periods):
+    """Start-up time in steady periods, steady frequency and runts.
+
+    The start-up time runs from ramp_end to the first full-swing rising edge.
+    The steady period and high time come from the later half of the record,
+    and runts are counted over the whole record against that high time.
+    """
+    first = first_full_edge(time, tck, vdd, ramp_end)
+    edges = rising_edges(time, tck, vdd, ramp_end)
+    edges = edges[edges >= first]
+    count = len(edges) - 1
+    if count < min_periods:
+        raise MeasureError(f"{count} whole periods after the first full edge, {min_periods} needed")
+
+    # steady period from the later half of the record
+    recent = max(min_periods, count // 2)
+    steady = (edges[-1] - edges[-1 - recent]) / recent
+
+    # steady high time from the same pulses
+    falls = crossings(time, tck, 0.5 * vdd, "fall")
+    highs = [falls[falls > edge][0] - edge for edge in edges[-1 - recent:] if np.any(falls > edge)]
+    if not highs:
+        raise MeasureError("no whole tck pulse in the later half of the record")
+    runt_count = runts(time, tck, vdd, float(np.median(highs)))
+    return (first - ramp_end) / steady, 1.0 / steady, runt_count, first, count

@@ -141,32 +141,10 @@ def startup(folder):
     time, tck = wave["time"], wave["v(tck)"]
     ramp_end = config["ramp_end"]
 
-    first = measure.first_full_edge(time, tck, vdd, ramp_end)
-    edges = measure.rising_edges(time, tck, vdd, ramp_end)
-    edges = edges[edges >= first]
-    count = len(edges) - 1
-    if count < MIN_PERIODS:
-        raise MeasureError(f"{count} whole periods after the first full edge, {MIN_PERIODS} needed")
-
-    # steady period from the later half of the record
-    recent = max(MIN_PERIODS, count // 2)
-    steady = (edges[-1] - edges[-1 - recent]) / recent
-
-    # steady high time from the same pulses
-    falls = measure.crossings(time, tck, 0.5 * vdd, "fall")
-    highs = []
-    for edge in edges[-1 - recent:]:
-        later = falls[falls > edge]
-        if len(later):
-            highs.append(later[0] - edge)
-    steady_high = float(np.median(highs))
-
+    periods, frequency, runt_count, first, count = measure.startup_figures(
+        time, tck, vdd, ramp_end, MIN_PERIODS)
     progress("startup", f"first full edge at {first:g} s, {count} periods after it")
-    return [
-        ("periods", (first - ramp_end) / steady),
-        ("freq_hz", 1.0 / steady),
-        ("runts", measure.runts(time, tck, vdd, steady_high)),
-    ]
+    return [("periods", periods), ("freq_hz", frequency), ("runts", runt_count)]
 
 
 def leak(folder):

@@ -82,7 +82,6 @@ VTC_PERIODS = {"tt": 1.5, "ss": 30.0, "ff": 0.06}
 VTC_RATE_FACTOR = 4
 VTC_STEPS_PER_PERIOD = 4000
 
-NGSPICE_TIMEOUT_S = 900
 LOG_PROBLEMS = re.compile(
     r"error|no such|aborted|too small|singular|cannot|failed|not found|unknown|"
     r"no convergence|fatal",
@@ -279,6 +278,11 @@ def stage_subckts(stages):
 # ngspice runs
 
 def run_ngspice(folder, lines, outputs, spinit):
+    """Run one deck in a fresh folder and check its log and outputs.
+
+    No wall-clock limit is set: every deck is bounded by its stop time and
+    maximum step instead.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -289,12 +293,9 @@ def run_ngspice(folder, lines, outputs, spinit):
     try:
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            timeout=NGSPICE_TIMEOUT_S)
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as exc:
         raise SimulationError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{folder}: ngspice ran over {NGSPICE_TIMEOUT_S} s") from exc
     (folder / "deck.log").write_text(result.stdout)
     problems = log_problems(result.stdout)
     if result.returncode != 0 or problems:

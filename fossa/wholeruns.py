@@ -683,23 +683,9 @@ class Startup:
 
 def judge_startup(wave, vdd, ramp_end):
     """First full edge after ramp_end in steady periods, steady frequency and runts."""
-    time_s, tck = wave["time"], wave["v(tck)"]
-    first = measure.first_full_edge(time_s, tck, vdd, ramp_end)
-    edges = measure.rising_edges(time_s, tck, vdd, ramp_end)
-    edges = edges[edges >= first]
-    count = len(edges) - 1
-    if count < MIN_PERIODS:
-        raise MeasureError(f"{count} whole periods after the first full edge, {MIN_PERIODS} needed")
-
-    # steady period and high time from the later half of the record
-    recent = max(MIN_PERIODS, count // 2)
-    steady = (edges[-1] - edges[-1 - recent]) / recent
-    falls = measure.crossings(time_s, tck, 0.5 * vdd, "fall")
-    highs = [falls[falls > edge][0] - edge for edge in edges[-1 - recent:] if np.any(falls > edge)]
-    if not highs:
-        raise MeasureError("no whole tck pulse in the later half of the record")
-    runt_count = measure.runts(time_s, tck, vdd, float(np.median(highs)))
-    return (first - ramp_end) / steady, 1.0 / steady, runt_count
+    periods, frequency, runt_count, _, _ = measure.startup_figures(
+        wave["time"], wave["v(tck)"], vdd, ramp_end, MIN_PERIODS)
+    return periods, frequency, runt_count
 
 
 def ramps(jobs):
