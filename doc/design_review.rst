@@ -78,8 +78,9 @@ Runs named below:
        vdd), runts counted from t = 0.
      - *Run*, start-up bench at 12 points: no power-up runt at 0 C, but tck
        follows VDD to 0.4 to 0.6 V during the ramp at tt and ff, 70 C, 1.4 V
-       and ff, 70 C, 1.95 V. Ramps at tt (10 us and 10 ms): 0 runts. Still
-       open, on the pending list.
+       and ff, 70 C, 1.95 V. Ramps at tt (10 us and 10 ms): 0 runts. Three
+       recorded attempts did not close it (doc/failures.md). Still open, on
+       the pending list.
    * - 7
      - en falling during tup empties the ramp under a half-switched
        comparator and can give a short tck pulse.
@@ -110,7 +111,7 @@ Runs named below:
      - CI time.
      - Every transient sets its maximum step.
      - *Run*, ``.ci/run`` prints its wall time. A whole ``signoff run``
-       took 3 min 45 s on this machine.
+       took 10 min 48 s on this machine.
    * - 11
      - en falling about 0.5 ms before the ramp reaches VH, while the busy
        latch is still open: ens is half way down when busy closes the latch,

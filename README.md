@@ -27,30 +27,34 @@ the reset switch. The comparator then returns, and tck falls.
 ## Results
 
 Every figure below comes from the schematic (no layout has been extracted
-yet), simulated in ngspice 45 with the kit's models, `[spice] options` as in
-signoff/fossa_tick.toml, trim code 4 (trim2 high), and tck loaded by a
-sky130_fd_sc_hd__buf_2 on its own supply. The run that made each figure is
-named in the last column. Rows that are not met yet stand in signoff/pending.
+yet) and was made by `signoff run signoff/fossa_tick.toml` with the benches
+osc, supply, startup, leak, spread and jitter. They run in ngspice 45 with the
+kit's models and the `[spice] options` of signoff/fossa_tick.toml, at trim
+code 4 (trim2 high), with tck loaded by a sky130_fd_sc_hd__buf_2 on its own
+supply. Rows that are not met yet stand in signoff/pending.
 
-| Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| Frequency | 5 to 20 Hz | 9.608 Hz | tt, 1.8 V, 27 C | `signoff run`, osc, schematic |
-| Frequency at every corner | 0.2 to 2000 Hz | 0.1287 Hz (not met) | ss, 1.4 V, 0 C | `signoff run`, osc, schematic |
-| | | 1043.5 Hz | ff, 1.95 V, 70 C | `signoff run`, osc, schematic |
-| Average power, buffer apart | at most 10 nW | 0.300 nW | tt | `signoff run`, osc, schematic |
-| tck swing | at least 95 % | 100 % | tt, ss, ff | `signoff run`, osc, schematic |
-| Frequency change, 1.4 to 1.95 V | within 15 % | 17.78 % (not met) | tt | `signoff run`, supply, schematic |
-| Start-up, 1 ms supply ramp | within 2 periods | 0.82 to 1.16 periods | tt and ff, 0 and 70 C, 1.4 and 1.95 V | `signoff sim` startup, schematic |
-| | | stalls after one edge (not met) | ss, 1.95 V | `signoff run`, startup, schematic |
-| Runts from t = 0 | none | 1 at 70 C during the supply ramp (not met) | tt and ff | `signoff sim` startup, schematic |
-| Reset switch leakage | at most 10 % of the charging current | 0.140 % (2.02 pA) | ff | `signoff run`, leak, schematic |
-| Mismatch, sigma over mean, 50 samples | at most 15 % | 10.7 % | tt | `signoff run`, spread, schematic |
-| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.023 % | tt | `signoff run`, jitter, schematic (an estimate) |
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| Frequency | 5 to 20 Hz | 9.604 Hz | tt, 1.8 V, 27 C |
+| Frequency at every corner | 0.2 to 2000 Hz | 0.1285 Hz (not met) | ss, 1.4 V, 0 C |
+| | | 1041.8 Hz | ff, 1.95 V, 70 C |
+| Average power, buffer apart | at most 10 nW | 0.301 nW | tt |
+| tck swing | at least 95 % | 100 % | tt, ss, ff |
+| tck 10 to 90 % rise | at most 50 ns | 0.435 ns, 0.296 ns | tt, ff |
+| | | 1502.6 ns (not met, one edge taken in one step) | ss |
+| tck 90 to 10 % fall | at most 50 ns | 0.139 ns, 0.349 ns, 0.118 ns | tt, ss, ff |
+| Frequency change, 1.4 to 1.95 V | within 15 % | 17.79 % (not met) | tt, 27 C |
+| Start-up after a 1 ms supply ramp | within 2 periods | 0.17 to 0.93 periods | tt, ff and ss 1.4 V, 0 and 70 C |
+| | | no figure, stalls after one edge (not met) | ss, 1.95 V, 0 and 70 C |
+| Runts from t = 0 | none | 1 at each of three points (not met) | tt 70 C 1.4 V, ff 70 C 1.4 and 1.95 V |
+| Reset switch leakage | at most 10 % of the charging current | 0.140 % (2.02 pA) | ff, 1.95 V, 70 C |
+| Mismatch, sigma over mean, 50 samples | at most 15 % | 10.7 % | tt |
+| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.023 % | tt |
 
-The 10 to 90 % tck edges are not resolved yet by the whole-circuit runs at
-every corner (see signoff/pending). The restorer block run, driven by a
-dls_schmitt instance, gives 0.40 ns rise and 0.13 ns fall at tt and 3.78 ns
-and 0.34 ns at ss (`make blocks`, schematic).
+The jitter figure is an estimate from .noise, because ngspice has no periodic
+noise analysis. The restorer block run, driven by a dls_schmitt instance,
+gives 0.40 ns rise and 0.13 ns fall at tt and 3.78 ns and 0.34 ns at ss
+(`make blocks`, schematic).
 
 ## Set-up
 

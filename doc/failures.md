@@ -89,31 +89,66 @@ without raising the ff frequency over 2000 Hz (1044 Hz now).
 
 ## Stall at ss, 1.95 V (open)
 
-At ss with 1.95 V (0 C and 70 C) the start-up bench sees one tck edge and then
-tck stays high for the rest of the run. The ramp is held at 0 V and busy has
-returned high, but cmp stays at 1.93 V. The second stage's footer pfet has its
-gate on cmp and its source about 0.3 V below it, so it is deep in super-cutoff
-and the fall of cmp is left to a leakage of a few fA into several fF. The
-comparator needs a reset path that does not rely on the footer's leakage while
-tck is high.
+At ss with 1.95 V the second comparator stage stops working as an inverter.
+At 70 C the start-up bench sees one tck edge, and then tck stays high for the
+rest of the run. The ramp is held at 0 V and busy has returned high, but cmp
+stays at 1.93 V. The second stage's footer pfet has its gate on cmp and its
+source about 0.3 V below it, so it is deep in super-cutoff and leaks less than
+the pull-up. At 0 C the stage fails the other way once reset is forced (see
+the attempts below): busy falls to 0.10 V at the crossing and cmp stays at
+0.3 mV, because the header, gated by cmp, is as deep in super-cutoff. The
+second stage needs weaker self-gating, or a non-DLS stage driven by busy.
 
-## Power-up pulse at 70 C (open)
+## Power-up pulses at 70 C (open)
 
-At 70 C and 1.4 V (tt and ff) and ff, 1.95 V, 70 C, tck follows VDD up to about
-0.4 to 0.6 V during the 1 ms supply ramp, which counts as a runt. Below the
-standard pfet's threshold the first stage cannot pull busy up against the lvt
-pull-down leakage, so busy stays low and the low-threshold second stage drives
-cmp with VDD. A larger hold capacitance on busy (1 um x 4 um pfet gate) cured
-tt, 70 C, 1.4 V in a block run but not ff, 70 C, 1.4 V, and a capacitance on
-cmp did not help either. The fix needs an active power-up hold, for example a
-latch set by busy that keeps tck low until the comparator has settled once.
+At 70 C and 1.4 V (tt and ff) and at ff, 1.95 V, 70 C, tck follows VDD up to
+about 0.4 to 0.6 V during the 1 ms supply ramp, which counts as a runt because
+it misses 90 % of VDD. Below the standard pfet's threshold the first stage
+cannot pull busy up against the lvt pull-down leakage, so busy stays low and
+the low-threshold second stage drives cmp with VDD. Three attempts were run at
+the start-up points, each on the schematic with `signoff sim` in a separate
+work tree, and none went in:
 
-## Restorer double edge at tt, 0 C, 1.95 V (open)
+1. A larger hold capacitance on busy (a 1 um x 4 um pfet gate instead of
+   0.42 um x 1 um), and separately a gate capacitance from cmp to vss. In a
+   2 ms power-up run the busy capacitance removed the pulse at tt, 70 C,
+   1.4 V, but neither removed it at ff, 70 C, 1.4 V, where the lvt leakage
+   exceeds the 50 pA that 35 fF carries on a 1.4 V/ms ramp.
+2. An arming latch in the restorer that powers up disarmed, holds tck low
+   and the ramp in reset, and arms once busy and s1 are high. The power-up
+   pulses went away at ff, but at tt, 0 C the latch flipped back during normal
+   pulses and gave 5 runts at each supply. The flip came from the output
+   stage kicking the latch, and in a later version from trapezoidal ringing
+   after a large step, which method = gear removed.
+3. Forcing the comparator to rest while rst is high (a pfet lifts busy, an
+   nfet pulls cmp low) in reset_sw. This ends the ss, 70 C, 1.95 V stall
+   (18.9 Hz), shortens the tck pulse to the restorer's loop delay (36 ns at
+   ff, 70 C, 0.41 us at ff, 0 C), puts the tt frequency at 10.26 Hz and
+   leaves no runt at tt, 0 C. But at ff, 70 C the circuit now ticks several
+   times during the supply ramp (4 runts at 1.4 V, 3 at 1.95 V), tt, 70 C,
+   1.4 V keeps its runt, and ss, 0 C, 1.95 V gives no tick at all.
 
-The start-up run at tt, 0 C, 1.95 V shows two tck pulses 29 to 68 us wide
-among the normal 53 ms pulses. cmp rises slowly to about 0.83 V, the starved
-front leaves s1 near the second stage's trip for tens of microseconds, and the
-kick of the ramp reset sends the second stage back once. The run used steps of
-up to 68 us through the event. With trtol = 1 the same run shows eight clean
-pulses, and with method = gear it still shows the double edge, so it is not
-yet known whether the edge is the circuit's or the integrator's.
+At ff, 70 C the steady period (0.6 to 0.9 ms) is shorter than the supply
+ramp, so a timer that starts as soon as it can will tick while VDD is still
+low. A fix needs the first tick held back until VDD has settled, which a
+level detector cannot do across 1.4 to 1.95 V.
+
+## Restorer double edge from large steps
+
+With a maximum step of 1/25000 of the run, the start-up run at tt, 0 C,
+1.95 V showed two tck pulses 29 to 68 us wide among the normal 53 ms pulses,
+and the ss reference run of the en bench showed one. The restorer's
+regenerative edge landed inside a step of up to 68 us, and the trapezoidal
+integrator rang, which sent the second stage back once. A run with four times
+finer steps shows clean pulses. At the coarse step trtol = 1 also gives clean
+pulses and method = gear does not. The osc, supply and start-up benches now limit the step to 1/100000
+of the run. trtol = 1 was not adopted, because the osc run at ss then stops
+with a timestep too small at 7.7 s.
+
+## One edge taken in a single step at ss (open)
+
+Even at the fine step, one rising edge of 12 in the osc run at ss is taken in
+a single 1.9 us step, so the bench prints 1502.6 ns for edge_rise. The other
+11 edges of that run measure 3.92 ns, and the restorer block run gives
+3.78 ns. With method = gear, a run of the design with the arming latch of
+attempt 2 above still took one edge in a single step (82.7 us).
