@@ -88,7 +88,7 @@ Runs named below:
      - The enable latch in reset_sw clears only while en is low and tck is
        high, so ens falls only during a pulse. ens may rise at any time and
        powers up low. A falling en can give one more full tick.
-     - *Run*, enable bench at tt, 0 C: 11 points across tup, mid-ramp,
+     - *Run*, enable bench at tt, 27 C: 11 points across tup, mid-ramp,
        mid-pulse and just before VH, 0 runts, restart within 0.95 periods.
        At ss the reference run shows a double tck edge (see
        doc/failures.md), so no point was run there. Listed as open.
