@@ -401,11 +401,17 @@ def leak_vgs_rows(corner, library, spinit, work):
     for index, vds in enumerate(vds_values):
         data = read_wrdata(folder / outputs[index], len(probes))
         check_scale(data[:, 0], vgs_values, folder / outputs[index])
-        for column, (fet, _) in enumerate(probes, start=1):
-            for vgs, current in zip(vgs_values, data[:, column]):
-                rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
-                             "l_um": fet.l, "vgs": vgs, "vds": vds,
-                             "id_per_um": current / fet.w})
+        rows += per_um_rows(corner, probes, data, "vgs", vgs_values, vds=vds)
+    return rows
+
+
+def per_um_rows(corner, probes, data, swept, values, **fixed):
+    """Table rows of each probed device's current per um of width."""
+    rows = []
+    for column, (fet, _) in enumerate(probes, start=1):
+        for value, current in zip(values, data[:, column]):
+            rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
+                         "l_um": fet.l, swept: value, **fixed, "id_per_um": current / fet.w})
     return rows
 
 
@@ -421,12 +427,7 @@ def leak_vds_rows(corner, library, spinit, work):
                          ["vds.txt"], spinit)
     data = read_wrdata(folder / "vds.txt", len(probes))
     check_scale(data[:, 0], vds_values, folder / "vds.txt")
-    rows = []
-    for column, (fet, _) in enumerate(probes, start=1):
-        for vds, current in zip(vds_values, data[:, column]):
-            rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
-                         "l_um": fet.l, "vds": vds, "id_per_um": current / fet.w})
-    return rows
+    return per_um_rows(corner, probes, data, "vds", vds_values)
 
 
 def leak_diode_rows(corner, library, spinit, work):
@@ -451,12 +452,7 @@ def leak_diode_rows(corner, library, spinit, work):
                          header + lines + control_block(control), ["diode.txt"], spinit)
     data = read_wrdata(folder / "diode.txt", len(probes))
     check_scale(data[:, 0], values, folder / "diode.txt")
-    rows = []
-    for column, (fet, _) in enumerate(probes, start=1):
-        for value, current in zip(values, data[:, column]):
-            rows.append({"corner": corner.name, "device": fet.device, "w_um": fet.w,
-                         "l_um": fet.l, "v": value, "id_per_um": current / fet.w})
-    return rows
+    return per_um_rows(corner, probes, data, "v", values)
 
 
 def check_scale(scale, expected, path):
