@@ -33,23 +33,23 @@ kit's models and the `[spice] options` of signoff/fossa_tick.toml, at trim
 code 4 (trim2 high), with tck loaded by a sky130_fd_sc_hd__buf_2 on its own
 supply. Rows that are not met yet stand in signoff/pending.
 
-| Figure | Limit | Value | Corner |
-|---|---|---|---|
-| Frequency | 5 to 20 Hz | 9.604 Hz | tt, 1.8 V, 27 C |
-| Frequency at every corner | 0.2 to 2000 Hz | 0.1285 Hz (not met) | ss, 1.4 V, 0 C |
-| | | 1041.8 Hz | ff, 1.95 V, 70 C |
-| Average power, buffer apart | at most 10 nW | 0.301 nW | tt |
-| tck swing | at least 95 % | 100 % | tt, ss, ff |
-| tck 10 to 90 % rise | at most 50 ns | 0.435 ns, 0.296 ns | tt, ff |
-| | | 1502.6 ns (not met, one edge taken in one step) | ss |
-| tck 90 to 10 % fall | at most 50 ns | 0.139 ns, 0.349 ns, 0.118 ns | tt, ss, ff |
-| Frequency change, 1.4 to 1.95 V | within 15 % | 17.79 % (not met) | tt, 27 C |
-| Start-up after a 1 ms supply ramp | within 2 periods | 0.17 to 0.93 periods | tt, ff and ss 1.4 V, 0 and 70 C |
-| | | no figure, stalls after one edge (not met) | ss, 1.95 V, 0 and 70 C |
-| Runts from t = 0 | none | 1 at each of three points (not met) | tt 70 C 1.4 V, ff 70 C 1.4 and 1.95 V |
-| Reset switch leakage | at most 10 % of the charging current | 0.140 % (2.02 pA) | ff, 1.95 V, 70 C |
-| Mismatch, sigma over mean, 50 samples | at most 15 % | 10.7 % | tt |
-| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.023 % | tt |
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Frequency | 5 to 20 Hz | 9.604 Hz | tt, 1.8 V, 27 C | osc, schematic |
+| Frequency at every corner | 0.2 to 2000 Hz | 0.1285 Hz (not met) | ss, 1.4 V, 0 C | osc, schematic |
+| | | 1041.8 Hz | ff, 1.95 V, 70 C | osc, schematic |
+| Average power, buffer apart | at most 10 nW | 0.301 nW | tt | osc, schematic |
+| tck swing | at least 95 % | 100 % | tt, ss, ff | osc, schematic |
+| tck 10 to 90 % rise | at most 50 ns | 0.435 ns, 0.296 ns | tt, ff | osc, schematic |
+| | | 1502.6 ns (not met, one edge taken in one step) | ss | osc, schematic |
+| tck 90 to 10 % fall | at most 50 ns | 0.139 ns, 0.349 ns, 0.118 ns | tt, ss, ff | osc, schematic |
+| Frequency change, 1.4 to 1.95 V | within 15 % | 17.79 % (not met) | tt, 27 C | supply, schematic |
+| Start-up after a 1 ms supply ramp | within 2 periods | 0.17 to 0.93 periods | tt, ff and ss 1.4 V, 0 and 70 C | startup, schematic |
+| | | no figure, stalls after one edge (not met) | ss, 1.95 V, 0 and 70 C | startup, schematic |
+| Runts from t = 0 | none | 1 at each of three points (not met) | tt 70 C 1.4 V, ff 70 C 1.4 and 1.95 V | startup, schematic |
+| Reset switch leakage | at most 10 % of the charging current | 0.140 % (2.02 pA) | ff, 1.95 V, 70 C | leak, schematic |
+| Mismatch, sigma over mean, 50 samples | at most 15 % | 10.7 % | tt | spread, schematic |
+| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.023 % | tt | jitter, schematic |
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The restorer block run, driven by a dls_schmitt instance,
