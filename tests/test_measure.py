@@ -3,6 +3,7 @@ import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -48,7 +49,7 @@ def pulses(edges, period=0.1, high=2e-3, vdd=VDD):
 def run_post(bench, case=None, **environment):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if case is not None:
-        env["SIGNOFF_DIR"] = str(CASES / case)
+        env["SIGNOFF_DIR"] = str(case if isinstance(case, Path) else CASES / case)
     env.update({"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
     env.update(environment)
     result = subprocess.run([sys.executable, "-m", "fossa.post", bench], cwd=ROOT, env=env,
@@ -68,7 +69,7 @@ def test_cases_match_generator(tmp_path):
     load_generator().write_cases(tmp_path)
     generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
     committed = {path.relative_to(CASES) for path in CASES.rglob("*")
-                 if path.is_file() and path.suffix in (".dat", ".cfg", ".log")}
+                 if path.is_file() and path.suffix in (".dat", ".cfg")}
     assert generated == committed
     for name in sorted(generated):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} is stale"
@@ -355,8 +356,16 @@ def test_post_spread():
                                     rel=1e-4)
 
 
-def test_post_jitter():
-    code, figures = run_post("jitter", "jitter")
+def jitter_case(tmp_path, log):
+    """The jitter case copied with an ngspice log beside it."""
+    folder = tmp_path / "jitter"
+    shutil.copytree(CASES / "jitter", folder)
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_post_jitter(tmp_path):
+    code, figures = run_post("jitter", jitter_case(tmp_path, load_generator().LOG_GOOD))
     assert code == 0
     # White current noise S through one ramp of T gives a charge variance of
     # S T / 2; the cycle share is sqrt(S T / 2) / (C VH).
@@ -368,6 +377,12 @@ def test_post_jitter():
     assert figures == pytest.approx({"cycle_pct": math.hypot(source, comparator),
                                      "source_pct": source, "comparator_pct": comparator},
                                     rel=1e-2)
+
+
+def test_post_jitter_refuses_a_failed_operating_point(tmp_path):
+    code, figures = run_post("jitter", jitter_case(tmp_path, load_generator().LOG_FAILED))
+    assert code != 0
+    assert figures == {}
 
 
 @pytest.mark.parametrize("bench, case", [
@@ -391,7 +406,7 @@ def test_post_jitter():
     ("spread", "spread_no_trip"),
     ("spread", "spread_cut"),
     ("spread", "leak_in"),
-    ("jitter", "jitter_op_failed"),
+    ("jitter", "jitter"),
     ("jitter", "spread"),
 ])
 def test_post_broken_input(bench, case):

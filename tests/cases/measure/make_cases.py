@@ -144,8 +144,11 @@ def sweep_columns(trips, stop=0.13):
 # through 1e12 Ohm, and busy.
 SOURCE_NOISE_V = 1e-3
 COMPARATOR_NOISE_V = 1e-6
-LOG_GOOD = NOTICE + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
-LOG_FAILED = NOTICE + "Note: Starting source stepping\nWarning: source stepping failed\n"
+
+# ngspice logs for the jitter post, which the tests write into a copy of the
+# jitter case, because the project commits no log files
+LOG_GOOD = "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+LOG_FAILED = "Note: Starting source stepping\nWarning: source stepping failed\n"
 
 
 def noise_columns(level):
@@ -221,11 +224,9 @@ def cases():
     files["spread/spread.dat"] = wrdata_text(sweeps)
     files["spread_no_trip/spread.dat"] = wrdata_text(sweep_columns(trips=False))
     files["spread_cut/spread.dat"] = wrdata_text(sweep_columns(trips=True, stop=0.1))
-    for case, log in (("jitter", LOG_GOOD), ("jitter_op_failed", LOG_FAILED)):
-        files[f"{case}/jitter.dat"] = wrdata_text(sweeps)
-        files[f"{case}/jitter_isrc.dat"] = wrdata_text(noise_columns(SOURCE_NOISE_V))
-        files[f"{case}/jitter_cmp.dat"] = wrdata_text(noise_columns(COMPARATOR_NOISE_V))
-        files[f"{case}/run.log"] = log
+    files["jitter/jitter.dat"] = wrdata_text(sweeps)
+    files["jitter/jitter_isrc.dat"] = wrdata_text(noise_columns(SOURCE_NOISE_V))
+    files["jitter/jitter_cmp.dat"] = wrdata_text(noise_columns(COMPARATOR_NOISE_V))
     return files
 
 
