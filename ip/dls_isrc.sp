@@ -1,31 +1,31 @@
 * DLS charging current cell
-.subckt dls_isrc vdd vss out
+.subckt dls_isrc vdd vss out bias nbias
 
-* reference leakage
-* Both lengths run at Vgs = 0. The L = 0.15 devices carry the steep drain-induced
-* barrier lowering and the L = 0.25 devices the flat part, so the mix rises with
-* vdd as the comparator window does.
-xsteep0 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest L, DIBL 1.3 per volt
-xsteep1 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest L, DIBL 1.3 per volt
-xsteep2 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest L, DIBL 1.3 per volt
-xsteep3 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest L, DIBL 1.3 per volt
-xflat0 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DIBL 0.36 per volt, 57 % of the reference at tt
-xflat1 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DIBL 0.36 per volt, 57 % of the reference at tt
-xflat2 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DIBL 0.36 per volt, 57 % of the reference at tt
-xflat3 ref vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DIBL 0.36 per volt, 57 % of the reference at tt
+* super-cutoff reference stack
+* The native devices have their gates on vss and their sources on nbias, so
+* the foot diodes set Vgs = -V(nbias), about -0.16 V at every corner.
+xset0 bias vss nbias vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, 16 um2 in four for mismatch, smallest tt/ss spread
+xset1 bias vss nbias vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, 16 um2 in four for mismatch, smallest tt/ss spread
+xset2 bias vss nbias vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, 16 um2 in four for mismatch, smallest tt/ss spread
+xset3 bias vss nbias vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native, 16 um2 in four for mismatch, smallest tt/ss spread
+xfoot0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the super-cutoff depth, 16 um2 in four
+xfoot1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the super-cutoff depth, 16 um2 in four
+xfoot2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the super-cutoff depth, 16 um2 in four
+xfoot3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the super-cutoff depth, 16 um2 in four
 
-* mirror into the ramp
-xdiode0 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode1 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode2 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode3 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode4 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode5 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode6 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xdiode7 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the outputs, 1 to 2 mirror
-xout0 out ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 2 for DIBL 0.24 per volt, four give 23 pA at tt
-xout1 out ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 2 for DIBL 0.24 per volt, four give 23 pA at tt
-xout2 out ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 2 for DIBL 0.24 per volt, four give 23 pA at tt
-xout3 out ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 2 for DIBL 0.24 per volt, four give 23 pA at tt
+* mirror diode, shared as bias
+xdiode0 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode1 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode2 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode3 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode4 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode5 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode6 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+xdiode7 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
+
+* copy into the ramp
+xout0 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
+xout1 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
+xout2 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
 
 .ends dls_isrc

@@ -1,19 +1,26 @@
-* DLS Schmitt comparator
-.subckt dls_schmitt vdd vss in out busy
+* DLS-biased Schmitt comparator
+.subckt dls_schmitt vdd vss bias nbias in busy cmp
 
-* first stage, ramp to busy
-* The header body sits on its own source (isolated p-well), so the header
-* carries no body effect and busy reaches vdd.
-xhead1 vdd busy top1 top1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shortest, 37 pA at tt against 6 pA needed
-xup1 busy in top1 top1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ shortest standard pfet under 1 pA per um, sets VH
-xdown1 busy in foot1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.5 has the lowest DIBL of the lvt lengths
-xfoot1 vss busy foot1 foot1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down leakage, in super-cutoff at rest
-xhold1 vdd busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.6 fF of gate holds busy high at power-up
+* first stage pull-up, a copy of the DLS cell current
+xhold busy bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of diode units, sets VH and the return of busy
 
-* second stage, busy to out
-xhead2 vdd out top2 top2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the first stage
-xup2 out busy top2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the first stage
-xdown2 out busy foot2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the first stage
-xfoot2 vss out foot2 foot2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the first stage
+* input stack on the ramp
+xupper busy in mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low DIBL, VH flat in VDD
+xlower mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupper
+
+* regeneration, ten times the stack width once cmp is high
+* It stays in series with a ramp-gated device, so the reset of the ramp
+* releases busy whatever cmp does.
+xwide busy cmp wide vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xwide0 wide in vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xwide1, ten times the stack, sets VL
+xwide1 wide in vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xwide0, ten times the stack, sets VL
+
+* second stage, busy to cmp, starved on both sides
+* The switch pfet sits on the vdd side, so its drain never sees the full
+* supply under its gate and its drain leakage stays small.
+xsw2p top2 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns on about 0.5 V under vdd
+xsrc2 cmp bias top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xhold, cmp rises in tens of us
+xsw2n cmp busy foot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+xsnk2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four foot units down, outweighs the drain leakage of xsrc2
 
 .ends dls_schmitt

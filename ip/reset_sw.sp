@@ -1,5 +1,5 @@
 * ramp reset switch
-.subckt reset_sw vdd vss en tck ramp rst
+.subckt reset_sw vdd vss en tck hold ramp rst
 
 * latch the enable
 xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet 35 to 1 at ss
@@ -10,11 +10,13 @@ xdrvn ens ensb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xkeepp ensb ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outweighs the set leakage, loses to the set nfet
 xkeepn ensb ens vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest, so ensb powers up high
 
-* form rstb = not (tck or not ens)
+* form rstb = not (tck or not ens or hold)
 xnorpa norm ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area, rstb only drives gates
-xnorpb rstb tck norm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tck gate kept small for the restorer
+xnorpb norh tck norm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tck gate kept small for the restorer
+xnorpc rstb hold norh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area
 xnorna rstb tck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tck gate kept small for the restorer
 xnornb rstb ensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area
+xnornc rstb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area
 
 * drive the discharge gates
 xbufp rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 43 fF of stack gate in 4 ns at ss
