@@ -24,8 +24,7 @@ xdiode6 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xdiode7 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, Vsg 0.54 to 0.57 V, 64 um2 in eight
 
 * copy into the ramp
-xout0 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
-xout1 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
-xout2 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of eight give 10 Hz at tt, saturated with 1 V to spare
+xout0 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of eight give 10 Hz at tt, saturated with 1 V to spare
+xout1 out bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of eight give 10 Hz at tt, saturated with 1 V to spare
 
 .ends dls_isrc

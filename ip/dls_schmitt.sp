@@ -5,15 +5,16 @@
 xhold busy bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of diode units, sets VH and the return of busy
 
 * input stack on the ramp
-xupper busy in mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low DIBL, VH flat in VDD
-xlower mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xupper
+xupper busy in mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on the ramp, stacked for low DIBL
+xlower mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xupper
 
-* regeneration, ten times the stack width once cmp is high
+* regeneration, fifteen times the stack width once cmp is high
 * It stays in series with a ramp-gated device, so the reset of the ramp
 * releases busy whatever cmp does.
 xwide busy cmp wide vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-xwide0 wide in vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xwide1, ten times the stack, sets VL
-xwide1 wide in vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xwide0, ten times the stack, sets VL
+xwide0 wide in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ three give 15 times the stack, a switching ratio over 10 at sf
+xwide1 wide in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ three give 15 times the stack, a switching ratio over 10 at sf
+xwide2 wide in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ three give 15 times the stack, a switching ratio over 10 at sf
 
 * second stage, busy to cmp, starved on both sides
 * The switch pfet sits on the vdd side, so its drain never sees the full

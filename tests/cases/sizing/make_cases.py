@@ -1,6 +1,5 @@
-# Synthetic sizing tables
+# Synthetic cell tables
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -10,38 +9,48 @@ if str(ROOT) not in sys.path:
 
 from fossa.tables import COLUMNS  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
-LEAK_AT_ZERO = {0.5: 2e-13, 1.0: 5e-14}
-VGS = (0.0, 0.05)
-VDS = (0.1, 0.9, 1.4, 1.8, 1.95)
-DECADE_V = 0.1
-DIBL_PER_V = 0.5
-AREA_CAP_F_PER_UM2 = 2e-15
+# A constant ramp current at each point, so the ramp time is C x VH / I
+CURRENT_A = {"tt": 3e-12, "ss": 0.5e-12, "ff": 40e-12}
+TEMP_FACTOR = {0.0: 0.25, 27.0: 1.0, 70.0: 6.0}
+SUPPLY_FACTOR = {1.4: 0.98, 1.8: 1.0, 1.95: 1.01}
+V_HIGH, V_LOW = 0.3, 0.2
+C_RAMP_F = 1e-12
+AREA_CAP_F_PER_UM2 = {"typical": 2e-15, "high": 2.3e-15, "low": 1.7e-15}
 EDGE_GROWTH_UM = 0.15
-DELAYS_S = {3: 1e-3, 10: 2e-3}
+# The comparator's currents are copies of the cell's, so they scale with it
+SWITCH_MOVE, SWITCH_HOLD = 30.0, 1.5
+LOW_RATIO_POINT = ("ff", 1.95, 70.0)
+CANDIDATES = ("dls_isrc", "lvt_zero")
 
 
-def leak(length, vgs, vds):
-    return LEAK_AT_ZERO[length] * 10 ** (vgs / DECADE_V) * math.exp(DIBL_PER_V * vds)
+def current(process, vdd, temp, candidate="dls_isrc"):
+    scale = 2.0 if candidate == "lvt_zero" and temp == 70.0 else 1.0
+    return CURRENT_A[process] * TEMP_FACTOR[temp] * SUPPLY_FACTOR[vdd] * scale
 
 
 def tables():
     rows = {name: [] for name in COLUMNS}
-    for corner in CORNERS:
-        for length in LEAK_AT_ZERO:
-            for vgs in VGS:
-                for vds in VDS:
-                    rows["leak_vgs"].append([corner, "nfet_01v8", 1, length, vgs, vds,
-                                             leak(length, vgs, vds)])
-            rows["leak_vds"].append([corner, "nfet_01v8", 1, length, 0.1, leak(length, 0, 0.1)])
-            rows["leak_diode"].append([corner, "nfet_01v8", 1, length, 0.005, 1e-15])
-        rows["junction"].append([corner, "ndiff_psub", "nfet_01v8", 2e-15, 4e-16])
-        for side in (5, 20):
-            capacitance = AREA_CAP_F_PER_UM2 * (side + EDGE_GROWTH_UM) ** 2
-            rows["mim"].append([corner, "typical", side, side, capacitance])
-        for load, delay in DELAYS_S.items():
-            rows["dls_delay"].append([corner, "first", load, "fall", delay, 1e-5, 1.8, 0, 5e-15])
-        rows["dls_vtc"].append([corner, "first", 1.8, 1.5, 2.4, 1.6, 0.02, 1.8, 0])
+    for process in CURRENT_A:
+        for vdd in SUPPLY_FACTOR:
+            for temp in TEMP_FACTOR:
+                for candidate in CANDIDATES:
+                    value = current(process, vdd, temp, candidate)
+                    rows["reference"].append([process, vdd, temp, candidate, 4 * value, -0.16, 0.55])
+                    for step in range(7):
+                        rows["cell"].append([process, vdd, temp, candidate, step * 0.1, value])
+                for step in range(7):
+                    rows["leak"].append([process, vdd, temp, "bank", step * 0.1, 0.0])
+                rows["comparator"].append([process, vdd, temp, V_HIGH, V_LOW, C_RAMP_F])
+                move = SWITCH_MOVE * current(process, vdd, temp)
+                for stage, edge in (("first", "fall"), ("first", "rise"),
+                                    ("second", "rise"), ("second", "fall")):
+                    hold = SWITCH_HOLD * current(process, vdd, temp)
+                    if (process, vdd, temp) == LOW_RATIO_POINT and edge == "fall":
+                        hold = move / 4
+                    rows["switching"].append([process, vdd, temp, stage, edge, move, hold])
+    for corner, area in AREA_CAP_F_PER_UM2.items():
+        for side in (5.0, 20.0):
+            rows["mim"].append([corner, side, area * (side + EDGE_GROWTH_UM) ** 2])
     return rows
 
 
@@ -60,14 +69,13 @@ def write(folder, rows, skip=(), garble=None):
                 writer.writerow(fields)
 
 
-def write_cases(folder):
-    folder = Path(folder)
+def write_cases(root):
     rows = tables()
-    write(folder / "complete", rows)
-    write(folder / "missing", rows, skip=("leak_diode",))
-    write(folder / "garbled", rows, garble="dls_delay")
+    write(root / "complete", rows)
+    write(root / "missing", rows, skip=("switching",))
+    write(root / "garbled", rows, garble="comparator")
 
 
 if __name__ == "__main__":
     write_cases(Path(__file__).resolve().parent)
-    print("sizing cases written")
+    print("wrote tests/cases/sizing")
