@@ -11,7 +11,9 @@ set numdgt=15
 
 * Sweep in a transient only. DC operating points of the DLS stages fail or
 * land on spurious solutions in some mismatch samples.
-tran 50u 130m 0 50u
+save v(ramp) i(vchg) v(in) v(busy) v(bank) i(vbank)
+tran 50u 370m 0 50u
 wrdata spread.dat v(ramp) i(vchg) v(in) v(busy) v(bank) i(vbank)
+destroy all
 .endc
 .end

@@ -99,7 +99,13 @@ def period(time, tck, vdd, after, min_periods):
     return (edges[-1] - edges[0]) / count
 
 
-def _edge_durations(starts, ends, after):
+# An edge needs this many samples strictly between its 10 % and 90 % crossings.
+# Fewer means that the integrator stepped across it, and its duration is the
+# step, not the edge.
+MIN_EDGE_POINTS = 5
+
+
+def _edge_spans(starts, ends, after):
     # Pair every end with the latest start before it, then keep only the first
     # end of each start, so a dip and recovery near the far level is not taken
     # for a second, slower edge.
@@ -107,12 +113,75 @@ def _edge_durations(starts, ends, after):
     valid = latest >= 0
     latest, ends = latest[valid], ends[valid]
     latest, first = np.unique(latest, return_index=True)
-    durations = ends[first] - starts[latest]
-    return durations[starts[latest] > after]
+    starts, ends = starts[latest], ends[first]
+    keep = starts > after
+    return starts[keep], ends[keep]
 
 
-def edge_times(time, tck, vdd, after):
-    """Worst 10-90% rise and worst 90-10% fall of the edges after after."""
+def _edge_durations(starts, ends, after):
+    starts, ends = _edge_spans(starts, ends, after)
+    return ends - starts
+
+
+def full_edges(time, tck, vdd, after):
+    """(kind, start, end) of every full 10-90 % edge after after, in time order."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rises = _edge_spans(crossings(time, tck, low, "rise"), crossings(time, tck, high, "rise"), after)
+    falls = _edge_spans(crossings(time, tck, high, "fall"), crossings(time, tck, low, "fall"), after)
+    edges = [("rise", float(start), float(end)) for start, end in zip(*rises)]
+    edges += [("fall", float(start), float(end)) for start, end in zip(*falls)]
+    return sorted(edges, key=lambda edge: edge[1])
+
+
+def check_resolved(time, tck, vdd, after, min_points=MIN_EDGE_POINTS):
+    """Fail unless every full edge after after has min_points samples inside it.
+
+    Returns the number of edges checked.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = full_edges(time, tck, vdd, after)
+    for kind, start, end in edges:
+        inside = int(np.count_nonzero((time > start) & (time < end)))
+        if inside < min_points:
+            raise MeasureError(
+                f"{kind} edge at {start:.9g} s is not resolved: {inside} samples between 10 and 90 %"
+                f" of VDD over {(end - start) * 1e9:.4g} ns, at least {min_points} needed")
+    return len(edges)
+
+
+# A 50 % crossing used for timing must fall in a step shorter than this share
+# of the period. Benches that only time tck need no more than that.
+TIMING_SHARE = 1e-4
+
+
+def check_timing(time, tck, vdd, after, period, share=TIMING_SHARE):
+    """Fail unless every 50 % crossing after after lies in a step under share * period.
+
+    Returns the widest such step.
+    """
+    time = np.asarray(time, dtype=float)
+    tck = np.asarray(tck, dtype=float)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"period must be positive, not {period}")
+    above = tck >= 0.5 * vdd
+    index = np.flatnonzero(above[:-1] != above[1:])
+    index = index[time[index + 1] > after]
+    if len(index) == 0:
+        raise MeasureError(f"tck does not cross half of VDD after {after:g} s")
+    steps = time[index + 1] - time[index]
+    worst = int(np.argmax(steps))
+    if steps[worst] >= share * period:
+        raise MeasureError(f"tck crosses half of VDD at {time[index[worst]]:.9g} s inside a step of "
+                           f"{steps[worst]:.3g} s, more than {share:g} of the {period:.3g} s period")
+    return float(steps[worst])
+
+
+def edge_times(time, tck, vdd, after, min_points=None):
+    """Worst 10-90% rise and worst 90-10% fall of the edges after after.
+
+    With min_points given, every edge after after must also be resolved (see
+    check_resolved). Figures that are reported should always give it.
+    """
     low, high = 0.1 * vdd, 0.9 * vdd
     rises = _edge_durations(
         crossings(time, tck, low, "rise"), crossings(time, tck, high, "rise"), after)
@@ -120,7 +189,18 @@ def edge_times(time, tck, vdd, after):
         crossings(time, tck, high, "fall"), crossings(time, tck, low, "fall"), after)
     if len(rises) == 0 or len(falls) == 0:
         raise MeasureError(f"{len(rises)} full rising and {len(falls)} full falling edges after {after:g} s")
+    if min_points is not None:
+        check_resolved(time, tck, vdd, after, min_points)
     return float(rises.max()), float(falls.max())
+
+
+def lowest(time, value, start, end):
+    """Lowest sample of value from start to end."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {end:g} s")
+    return float(np.asarray(value, dtype=float)[inside].min())
 
 
 def swing_pct(time, tck, vdd, after):

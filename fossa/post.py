@@ -77,34 +77,34 @@ def load(bench, folder, names, scale="time", end=None):
 def osc(folder):
     vdd = supply()
     config = read_config(folder / "osc.cfg", ["settle"], ["tstop"])
-    wave = load("osc", folder, ["time", "v(tck)", "i(vsup)"], end=config.get("tstop"))
+    wave = load("osc", folder, ["time", "v(tck)", "i(vsup)", "v(xdut.busy)"], end=config.get("tstop"))
     time, tck = wave["time"], wave["v(tck)"]
     settle = config["settle"]
 
     tick = measure.period(time, tck, vdd, settle, MIN_PERIODS)
     edges = measure.rising_edges(time, tck, vdd, settle)
-    rise, fall = measure.edge_times(time, tck, vdd, settle)
+    rise, fall = measure.edge_times(time, tck, vdd, settle, measure.MIN_EDGE_POINTS)
     power = measure.average_power(time, wave["i(vsup)"], vdd, edges[0], edges[-1])
+    busy_low = measure.lowest(time, wave["v(xdut.busy)"], settle, time[-1])
 
     # A reversed vsup would make the drawn power negative and pass any limit.
     if power <= 0:
         raise MeasureError(f"vsup delivers {power:g} W, check the sign of i(vsup)")
 
-    progress("osc", f"{len(edges) - 1} periods after {settle:g} s")
+    progress("osc", f"{len(edges) - 1} periods after {settle:g} s, every edge resolved")
     return [
         ("freq_hz", 1.0 / tick),
         ("swing_pct", measure.swing_pct(time, tck, vdd, settle)),
         ("rise_ns", rise * 1e9),
         ("fall_ns", fall * 1e9),
         ("power_nw", power * 1e9),
+        ("busy_min_v", busy_low),
     ]
 
 
 def supply_sweep(folder):
     limit = 20
-    names = [f"{kind}{index}" for index in range(1, limit + 1)
-             for kind in ("vdd", "settle", "tstop")]
-    config = read_config(folder / "supply.cfg", ["points"], names)
+    config = read_config(folder / "supply.cfg", ["points"])
     points = int(config["points"])
     if points != config["points"] or not 2 <= points <= limit:
         raise MeasureError(f"supply.cfg: points must be a whole number from 2 to {limit}")
@@ -112,20 +112,19 @@ def supply_sweep(folder):
     # frequency at each supply level
     frequencies = {}
     for index in range(1, points + 1):
-        keys = [f"vdd{index}", f"settle{index}", f"tstop{index}"]
-        missing = [key for key in keys if key not in config]
-        if missing:
-            raise MeasureError(f"supply.cfg: missing {', '.join(missing)}")
-        vdd, settle, tstop = (config[key] for key in keys)
-        path = folder / f"supply{index}"
-        wave = measure.read_wrdata(path, ["time", "v(tck)"], end=tstop)
+        level = read_config(folder / f"supply{index}.cfg", ["vdd", "settle", "tstop"])
+        vdd, settle, tstop = level["vdd"], level["settle"], level["tstop"]
+        if vdd in frequencies:
+            raise MeasureError(f"supply{index}.cfg repeats {vdd:g} V")
+        wave = measure.read_wrdata(folder / f"supply{index}.dat", ["time", "v(tck)"], end=tstop)
         tick = measure.period(wave["time"], wave["v(tck)"], vdd, settle, MIN_PERIODS)
+        measure.check_timing(wave["time"], wave["v(tck)"], vdd, settle, tick)
         frequencies[vdd] = 1.0 / tick
         progress("supply", f"{vdd:g} V: {frequencies[vdd]:.5g} Hz")
 
     nominal = [vdd for vdd in frequencies if math.isclose(vdd, 1.8)]
     if not nominal:
-        raise MeasureError("supply.cfg has no 1.8 V point")
+        raise MeasureError("the supply sweep has no 1.8 V point")
     reference = frequencies[nominal[0]]
     change = measure.worst_signed([100.0 * (value / reference - 1.0)
                                    for value in frequencies.values()])
@@ -143,7 +142,9 @@ def startup(folder):
 
     periods, frequency, runt_count, first, count = measure.startup_figures(
         time, tck, vdd, ramp_end, MIN_PERIODS)
-    progress("startup", f"first full edge at {first:g} s, {count} periods after it")
+    step = measure.check_timing(time, tck, vdd, -math.inf, 1.0 / frequency)
+    progress("startup", f"first full edge at {first:g} s, {count} periods after it, "
+                        f"every crossing timed within {step:.3g} s")
     return [("periods", periods), ("freq_hz", frequency), ("runts", runt_count)]
 
 
@@ -154,13 +155,20 @@ def leak(folder):
         raise MeasureError(f"charging current reaches {charging:g} A, it must stay positive")
     worst = measure.worst_signed(wave["i(vleak)"])
     return [
-        ("pct", 100.0 * worst / charging),
+        ("pct", 100.0 * abs(worst) / charging),
+        ("signed_pct", 100.0 * worst / charging),
         ("ileak_pa", worst * 1e12),
     ]
 
 
-SWEEP_START_S, SWEEP_END_S, SWEEP_STOP_S = 20e-3, 120e-3, 130e-3
-BANK_RISE_S, BANK_FALL_S = (125e-3, 126e-3), (128e-3, 129e-3)
+SWEEP_START_S, SWEEP_END_S, SWEEP_STOP_S = 20e-3, 220e-3, 370e-3
+BANK_RISE_S, BANK_FALL_S = (225e-3, 226e-3), (228e-3, 229e-3)
+
+# The ramp node's loads are held at seven levels, each until 250 ms plus 20 ms
+# per level, and their current is averaged over 10 ms that end 1 ms before
+# the next step.
+LEAK_LEVELS, LEAK_FIRST_END_S, LEAK_STEP_S = 7, 249e-3, 20e-3
+LEAK_AVERAGE_S = 10e-3
 
 
 def window(wave, start, end):
@@ -202,22 +210,47 @@ def ramp_capacitance(wave):
     return float(capacitance)
 
 
+def leak_table(wave):
+    """Levels of the loaded ramp node and the current that its loads give it there."""
+    levels, currents = [], []
+    for index in range(LEAK_LEVELS):
+        end = LEAK_FIRST_END_S + index * LEAK_STEP_S
+        plateau = window(wave, end - LEAK_AVERAGE_S, end)
+        if np.ptp(plateau["v(bank)"]) > 1e-6:
+            raise MeasureError(f"the ramp node is not held between {end - LEAK_AVERAGE_S:g} and {end:g} s")
+        levels.append(float(np.mean(plateau["v(bank)"])))
+        currents.append(float(np.mean(plateau["i(vbank)"])))
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the leakage levels do not rise")
+    return np.array(levels), np.array(currents)
+
+
 def estimate_ramp(wave, vdd):
-    """Ramp time, VH and capacitance from the slow sweeps."""
+    """Ramp time, VH, capacitance and the leakage at VH from the slow sweeps.
+
+    The ramp current is the current cell's output plus the leakage of the
+    other loads on the ramp node, both signed into the node.
+    """
     vh = threshold_level(wave, vdd)
     capacitance = ramp_capacitance(wave)
+    levels, leaks = leak_table(wave)
+    if not (levels[0] <= 1e-3 and vh <= levels[-1]):
+        raise MeasureError(f"the leakage levels {levels[0]:g} to {levels[-1]:g} V do not span 0 to VH")
     sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
-    ramp_time = measure.period_integral(sweep["v(ramp)"], sweep["i(vchg)"], capacitance, 0.0, vh)
-    return ramp_time, vh, capacitance
+    current = sweep["i(vchg)"] + np.interp(sweep["v(ramp)"], levels, leaks)
+    ramp_time = measure.period_integral(sweep["v(ramp)"], current, capacitance, 0.0, vh)
+    return ramp_time, vh, capacitance, float(np.interp(vh, levels, leaks))
 
 
 SWEEP_VECTORS = ["time", "v(ramp)", "i(vchg)", "v(in)", "v(busy)", "v(bank)", "i(vbank)"]
 
 
 def spread(folder):
-    # The estimate is the ramp time alone, from reset level to VH.
-    ramp_time, vh, capacitance = estimate_ramp(load("spread", folder, SWEEP_VECTORS, end=SWEEP_STOP_S), supply())
-    return [("freq_hz", 1.0 / ramp_time), ("vh_v", vh), ("cramp_pf", capacitance * 1e12)]
+    # The estimate is the ramp time alone, from 0 V to VH.
+    wave = load("spread", folder, SWEEP_VECTORS, end=SWEEP_STOP_S)
+    ramp_time, vh, capacitance, leak = estimate_ramp(wave, supply())
+    return [("freq_hz", 1.0 / ramp_time), ("vh_v", vh), ("cramp_pf", capacitance * 1e12),
+            ("ileak_pa", leak * 1e12)]
 
 
 TRANSIMPEDANCE_OHM = 1e12
@@ -235,13 +268,31 @@ def band_integral(frequency, density):
     return float(np.trapezoid(density * frequency, log_f))
 
 
-def trip_slew(wave, vdd):
-    """Largest slew of busy in V/s during the threshold sweep."""
+# The probe comparator is biased where busy has fallen to this share of VDD
+# on the slow sweep, below the rail but before the second stage regenerates.
+PROBE_LEVEL = 0.8
+GAIN_SPAN_V = 1e-3
+
+
+def probe_gain(wave, vdd, probe):
+    """Slope of busy against the input at the probe's bias, from the sweep."""
     sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
-    slope = np.abs(np.gradient(sweep["v(busy)"], sweep["time"]))
     if np.ptp(sweep["v(busy)"]) < 0.8 * vdd:
         raise MeasureError("busy does not switch fully during the threshold sweep")
-    return float(slope.max())
+    level = sweep["v(in)"]
+    if np.any(np.diff(level) <= 0):
+        raise MeasureError("the comparator input does not rise through the sweep")
+    if not level[0] + GAIN_SPAN_V <= probe <= level[-1] - GAIN_SPAN_V:
+        raise MeasureError(f"probe bias {probe:g} V is outside the sweep")
+    low, high = np.interp([probe - GAIN_SPAN_V, probe + GAIN_SPAN_V], level, sweep["v(busy)"])
+    middle = float(np.interp(probe, level, sweep["v(busy)"]))
+    if abs(middle - PROBE_LEVEL * vdd) > 0.05 * vdd:
+        raise MeasureError(f"busy is at {middle:.3g} V at the probe bias, not near "
+                           f"{PROBE_LEVEL:.0%} of VDD")
+    gain = (high - low) / (2.0 * GAIN_SPAN_V)
+    if gain >= 0:
+        raise MeasureError(f"busy does not fall with the input at the probe bias (gain {gain:g})")
+    return float(gain)
 
 
 def operating_points_converged(folder):
@@ -264,7 +315,7 @@ def jitter(folder):
     sweeps = load("jitter", folder, SWEEP_VECTORS, end=SWEEP_STOP_S)
     source = load("jitter_isrc", folder, ["frequency", "onoise_spectrum"], scale="frequency")
     compare = load("jitter_cmp", folder, ["frequency", "onoise_spectrum"], scale="frequency")
-    ramp_time, vh, capacitance = estimate_ramp(sweeps, vdd)
+    ramp_time, vh, capacitance, _ = estimate_ramp(sweeps, vdd)
     current = capacitance * vh / ramp_time
 
     # Interpolate the current noise onto a fine log grid, because the
@@ -276,10 +327,15 @@ def jitter(folder):
     charge_variance = band_integral(fine, fine_density * integration_window(fine, ramp_time))
     sigma_source = math.sqrt(charge_variance) / current
 
-    # Turn the noise on busy into time through busy's slew at the trip, as
-    # the slow input ramp showed it.
+    # Refer the noise on busy to the input through the sweep's gain at the
+    # probe's bias, and turn it into time through the ramp's slope at VH.
+    probe = read_config(folder / "jitter.cfg", ["probe"])["probe"]
     busy_variance = band_integral(compare["frequency"], compare["onoise_spectrum"] ** 2)
-    sigma_compare = math.sqrt(busy_variance) / trip_slew(sweeps, vdd)
+    input_noise = math.sqrt(busy_variance) / abs(probe_gain(sweeps, vdd, probe))
+    sweep = window(sweeps, SWEEP_START_S, SWEEP_END_S)
+    levels, leaks = leak_table(sweeps)
+    slope = float(np.interp(vh, sweep["v(ramp)"], sweep["i(vchg)"]) + np.interp(vh, levels, leaks)) / capacitance
+    sigma_compare = input_noise / slope
 
     cycle = math.hypot(sigma_source, sigma_compare) / ramp_time
     return [("cycle_pct", 100.0 * cycle), ("source_pct", 100.0 * sigma_source / ramp_time),

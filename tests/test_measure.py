@@ -34,16 +34,25 @@ def read_case(case, bench="osc", names=("v(tck)",), **options):
     return measure.read_wrdata(CASES / case / f"{bench}.dat", list(names), **options)
 
 
-def pulses(edges, period=0.1, high=2e-3, vdd=VDD):
-    """Clean 0..VDD pulse train with the given (10-90% rise, 90-10% fall) per pulse."""
+def pulses(edges, period=0.1, high=2e-3, vdd=VDD, inside=9, coarse=()):
+    """Clean 0..VDD pulse train with the given (10-90% rise, 90-10% fall) per pulse.
+
+    Each edge gets inside samples between its ends, except the edges listed in
+    coarse as ("rise", index) or ("fall", index), which get none.
+    """
     corners = [(0.0, 0.0)]
+    samples = []
     for index, (rise, fall) in enumerate(edges):
         start = 0.05 + index * period
         corners += [(start, 0.0), (start + rise / 0.8, vdd),
                     (start + high, vdd), (start + high + fall / 0.8, 0.0)]
+        for kind, begin, length in (("rise", start, rise / 0.8), ("fall", start + high, fall / 0.8)):
+            if (kind, index) not in coarse:
+                samples += list(begin + length * np.arange(1, inside + 1) / (inside + 1))
     corners.append((0.05 + len(edges) * period, 0.0))
     time, value = (np.array(column) for column in zip(*corners))
-    return time, value
+    grid = np.union1d(time, samples)
+    return grid, np.interp(grid, time, value)
 
 
 def run_post(bench, case=None, **environment):
@@ -79,7 +88,7 @@ def test_cases_match_generator(tmp_path):
 
 def test_read_wrdata_columns():
     wave = read_case("osc", names=("time", "v(tck)", "i(vsup)"))
-    assert list(wave) == ["time", "v(tck)", "i(vsup)"]
+    assert list(wave) == ["time", "v(tck)", "i(vsup)", "v(xdut.busy)"]
     assert len(wave["time"]) == len(wave["v(tck)"]) == len(wave["i(vsup)"]) > 100
     assert wave["time"][0] == 0.0
     assert wave["time"][-1] == pytest.approx(0.65)
@@ -171,6 +180,19 @@ def test_edge_times_worst(rises, falls):
     assert fall == pytest.approx(max(falls), rel=1e-6)
 
 
+def test_edge_times_resolved_case():
+    wave = read_case("osc")
+    rise, fall = measure.edge_times(wave["time"], wave["v(tck)"], VDD, 0.15, measure.MIN_EDGE_POINTS)
+    assert (rise, fall) == pytest.approx((26e-9, 40e-9), rel=1e-3)
+    wave = read_case("osc_coarse_rise")
+    with pytest.raises(MeasureError, match=r"rise edge at 0\.4000000\d* s is not resolved: 0 samples"):
+        measure.edge_times(wave["time"], wave["v(tck)"], VDD, 0.15, measure.MIN_EDGE_POINTS)
+
+    # without min_points the step across the edge is taken for the edge
+    rise, _ = measure.edge_times(wave["time"], wave["v(tck)"], VDD, 0.15)
+    assert rise == pytest.approx(26e-9, rel=1e-3)
+
+
 def test_edge_times_needs_edges():
     time, tck = pulses([(20e-9, 30e-9)])
     with pytest.raises(MeasureError):
@@ -187,6 +209,76 @@ def test_swing_needs_intervals():
     time, tck = pulses([(20e-9, 30e-9)])
     with pytest.raises(MeasureError):
         measure.swing_pct(time, tck, VDD, 0.0)
+
+
+# edge resolution
+
+@pytest.mark.parametrize("coarse, message", [
+    ((("rise", 0),), r"rise edge at 0\.0500000"),
+    ((("rise", 2),), r"rise edge at 0\.2500000"),
+    ((("fall", 0),), r"fall edge at 0\.0520000"),
+    ((("fall", 2),), r"fall edge at 0\.2520000"),
+    ((("fall", 2), ("rise", 1)), r"rise edge at 0\.1500000"),
+])
+def test_check_resolved_finds_a_step_across_an_edge(coarse, message):
+    time, tck = pulses([(20e-9, 30e-9)] * 3, coarse=coarse)
+    with pytest.raises(MeasureError, match=message):
+        measure.check_resolved(time, tck, VDD, 0.0)
+
+
+def test_check_resolved_counts_inner_samples():
+    time, tck = pulses([(20e-9, 30e-9)] * 3)
+    assert measure.check_resolved(time, tck, VDD, 0.0) == 6
+    assert measure.check_resolved(time, tck, VDD, 0.1) == 4
+
+    # seven samples inside the 10-90 % band of each edge
+    time, tck = pulses([(20e-9, 30e-9)] * 3, inside=9)
+    assert measure.check_resolved(time, tck, VDD, 0.0, min_points=7) == 6
+    with pytest.raises(MeasureError, match="7 samples"):
+        measure.check_resolved(time, tck, VDD, 0.0, min_points=8)
+
+    # edges before after are not judged
+    time, tck = pulses([(20e-9, 30e-9)] * 3, coarse=(("rise", 0), ("fall", 0)))
+    assert measure.check_resolved(time, tck, VDD, 0.1) == 4
+
+
+# timing steps
+
+def test_check_timing():
+    time, tck = pulses([(20e-9, 30e-9)] * 3)
+    assert measure.check_timing(time, tck, VDD, 0.0, 0.1) == pytest.approx(3.75e-9, rel=1e-6)
+
+    # A step across an edge times it within the step, which is enough here.
+    time, tck = pulses([(20e-9, 30e-9)] * 3, coarse=(("rise", 1), ("fall", 2)))
+    assert measure.check_timing(time, tck, VDD, 0.0, 0.1) == pytest.approx(37.5e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.check_timing(time, tck, VDD, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("gap, message", [
+    ((0.049, 0.0501), r"at 0\.049 s inside a step of 0\.0011 s"),
+    ((0.2505, 0.2521), r"at 0\.2505 s inside a step of 0\.0016 s"),
+])
+def test_check_timing_finds_a_long_step(gap, message):
+    time, tck = pulses([(20e-9, 30e-9)] * 3)
+    keep = (time <= gap[0]) | (time >= gap[1])
+    time, tck = np.append(time[keep], gap), np.append(tck[keep], np.interp(gap, time, tck))
+    order = np.argsort(time)
+    time, tck = time[order], tck[order]
+    with pytest.raises(MeasureError, match=message):
+        measure.check_timing(time, tck, VDD, 0.0, 0.1)
+    assert measure.check_timing(time, tck, VDD, 0.0, 100.0) > 1e-3
+    with pytest.raises(MeasureError, match="does not cross"):
+        measure.check_timing(time, tck, VDD, 0.3, 0.1)
+
+
+def test_lowest():
+    time = np.linspace(0.0, 1.0, 11)
+    value = np.array([-0.5, 1, 1, 0.2, 1, 1, -0.1, 1, 1, 1, -0.3])
+    assert measure.lowest(time, value, 0.15, 0.95) == pytest.approx(-0.1)
+    assert measure.lowest(time, value, 0.0, 0.55) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        measure.lowest(time, value, 0.31, 0.39)
 
 
 # runts and start-up edge
@@ -330,7 +422,25 @@ def test_post_osc():
     assert figures["rise_ns"] == pytest.approx(26.0, rel=1e-3)
     assert figures["fall_ns"] == pytest.approx(40.0, rel=1e-3)
     assert figures["power_nw"] == pytest.approx(1.944, rel=1e-4)
-    assert set(figures) == {"freq_hz", "swing_pct", "rise_ns", "fall_ns", "power_nw"}
+    assert figures["busy_min_v"] == pytest.approx(-0.12, rel=1e-9)
+    assert set(figures) == {"freq_hz", "swing_pct", "rise_ns", "fall_ns", "power_nw", "busy_min_v"}
+
+
+def test_post_osc_skips_the_settle_pulse():
+    # a step across the settle pulse's edges and its deeper busy dip change nothing
+    code, figures = run_post("osc", "osc_coarse_settle")
+    assert code == 0
+    assert figures == run_post("osc", "osc")[1]
+
+
+@pytest.mark.parametrize("case, change", [("supply", 5.0), ("supply_down", -6.0)])
+def test_post_supply(case, change):
+    code, figures = run_post("supply", case)
+    assert code == 0
+    frequencies = load_generator().SUPPLY_FREQUENCIES[case]
+    assert figures == pytest.approx({"change_pct": abs(change), "change_signed_pct": change,
+                                     "freq_low_hz": frequencies[1.4],
+                                     "freq_high_hz": frequencies[1.95]}, rel=1e-6)
 
 
 @pytest.mark.parametrize("case, periods, runt_count", [("startup", 1.5, 0), ("startup_runts", 1.5, 2)])
@@ -344,16 +454,17 @@ def test_post_startup(case, periods, runt_count):
 def test_post_leak(case, pct, ileak_pa):
     code, figures = run_post("leak", case)
     assert code == 0
-    assert figures == pytest.approx({"pct": pct, "ileak_pa": ileak_pa}, rel=1e-5)
+    assert figures == pytest.approx({"pct": abs(pct), "signed_pct": pct, "ileak_pa": ileak_pa},
+                                    rel=1e-5)
 
 
 def test_post_spread():
     code, figures = run_post("spread", "spread")
     assert code == 0
-    # 1 pF from 0 to 1 V on (100 - 10 V) pA
-    ramp_time = 0.1 * math.log(100.0 / 90.0)
-    assert figures == pytest.approx({"freq_hz": 1.0 / ramp_time, "vh_v": 1.0, "cramp_pf": 1.0},
-                                    rel=1e-4)
+    # 1 pF from 0 to 1 V on (100 - 10 V) pA from the cell and (5 - 2 V) pA of leakage
+    ramp_time = math.log(105.0 / 93.0) / 12.0
+    assert figures == pytest.approx({"freq_hz": 1.0 / ramp_time, "vh_v": 1.0, "cramp_pf": 1.0,
+                                     "ileak_pa": 3.0}, rel=1e-4)
 
 
 def jitter_case(tmp_path, log):
@@ -369,14 +480,25 @@ def test_post_jitter(tmp_path):
     assert code == 0
     # White current noise S through one ramp of T gives a charge variance of
     # S T / 2; the cycle share is sqrt(S T / 2) / (C VH).
-    ramp_time = 0.1 * math.log(100.0 / 90.0)
+    ramp_time = math.log(105.0 / 93.0) / 12.0
     density = (1e-3 / 1e12) ** 2
     source = 100.0 * math.sqrt(density * ramp_time / 2.0) / (1e-12 * 1.0)
-    # 1 uV/rtHz on busy over 1 mHz to 100 kHz, through a 1.8 V/ms slew
-    comparator = 100.0 * math.sqrt(1e-12 * 1e5) / 1800.0 / ramp_time
+    # 1 uV/rtHz on busy over 1 mHz to 100 kHz, through the gain of 200 to
+    # the input, where the ramp rises at 93 pA / 1 pF
+    assert load_generator().JITTER_GAIN == pytest.approx(-200.0)
+    comparator = 100.0 * math.sqrt(1e-12 * 1e5) / 200.0 / 93.0 / ramp_time
     assert figures == pytest.approx({"cycle_pct": math.hypot(source, comparator),
                                      "source_pct": source, "comparator_pct": comparator},
                                     rel=1e-2)
+
+
+@pytest.mark.parametrize("probe", ["0.5", "1.2", "0.95"])
+def test_post_jitter_refuses_a_probe_off_the_trip(tmp_path, probe):
+    folder = jitter_case(tmp_path, load_generator().LOG_GOOD)
+    (folder / "jitter.cfg").write_text(f"probe = {probe}\n")
+    code, figures = run_post("jitter", folder)
+    assert code != 0
+    assert figures == {}
 
 
 def test_post_jitter_refuses_a_failed_operating_point(tmp_path):
@@ -399,6 +521,11 @@ def test_post_jitter_refuses_a_failed_operating_point(tmp_path):
     ("osc", "osc_reversed"),
     ("osc", "osc_bad_config"),
     ("osc", "spread"),
+    ("osc", "osc_coarse_rise"),
+    ("startup", "startup_gap"),
+    ("supply", "supply_gap"),
+    ("supply", "supply_missing"),
+    ("supply", "osc"),
     ("startup", "startup_cut"),
     ("startup", "osc"),
     ("leak", "leak_nan"),
@@ -420,7 +547,6 @@ def test_post_broken_input(bench, case):
     ("osc", "osc", {"SIGNOFF_VDD": ""}),
     ("osc", "osc", {"SIGNOFF_VDD": "1.8V"}),
     ("osc", "osc", {"SIGNOFF_VDD": "-1.8"}),
-    ("supply", "osc", {}),
 ])
 def test_post_bad_invocation(bench, case, environment):
     code, figures = run_post(bench, case, **environment)

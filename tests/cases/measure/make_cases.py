@@ -20,27 +20,38 @@ def ramp(t1090, low, high):
     return t1090 * (high - low) / (0.8 * VDD)
 
 
-def pulse_wave(pulses, end, first_level=0.0, spacing=5e-3):
-    """Piecewise-linear pulse train sampled at its corners and on a coarse grid.
+# samples inside every edge ramp, as a simulator that resolves the edge gives
+EDGE_SAMPLES = 9
+
+
+def pulse_wave(pulses, end, first_level=0.0, spacing=5e-3, coarse=()):
+    """Piecewise-linear pulse train sampled at its corners, inside its edges and
+    on a coarse grid.
 
     Each pulse is (start, width, up, down, high, low): the rising ramp starts at
     start and lasts up, the falling ramp starts at start + width, lasts down
-    and settles at low.
+    and settles at low. The edges of the pulses whose indices are in coarse get
+    no samples inside, as if the simulator had stepped across them.
     """
     corners = [(0.0, first_level)]
+    inner = []
     level = first_level
-    for start, width, up, down, high, low in pulses:
+    for index, (start, width, up, down, high, low) in enumerate(pulses):
         corners += [(start, level), (start + up, high),
                     (start + width, high), (start + width + down, low)]
         level = low
+        if index not in coarse:
+            for begin, length in ((start, up), (start + width, down)):
+                inner.append(begin + length * np.arange(1, EDGE_SAMPLES + 1) / (EDGE_SAMPLES + 1))
     corners.append((end, level))
     times, values = (np.array(column) for column in zip(*corners))
+    edges = np.union1d(times, np.concatenate(inner)) if inner else times
 
     # Keep grid samples away from the corners, because samples a few ulp apart
     # would print as equal times.
     grid = np.arange(0.0, end, spacing)
     distance = np.abs(grid[:, None] - times[None, :]).min(axis=1)
-    grid = np.union1d(times, grid[distance > 1e-6])
+    grid = np.union1d(edges, grid[distance > 1e-6])
     return grid, np.interp(grid, times, values)
 
 
@@ -81,26 +92,61 @@ def osc_pulses(levels=None):
     return pulses
 
 
-def osc_columns(stop=0.65, sign=1.0):
-    time, tck = pulse_wave(osc_pulses(), 0.65)
+# busy dips at every tck rise, deepest in the settle pulse, which the post skips
+BUSY_DIPS = [-0.3, -0.05, -0.12, -0.08, 0.0, -0.02]
+
+
+def osc_columns(stop=0.65, sign=1.0, coarse=()):
+    time, tck = pulse_wave(osc_pulses(), 0.65, coarse=coarse)
 
     # draw 5 nA while tck is high and 1 nA while it is low
-    _, current = pulse_wave(osc_pulses((-5e-9, -1e-9)), 0.65, first_level=-1e-9)
+    _, current = pulse_wave(osc_pulses((-5e-9, -1e-9)), 0.65, first_level=-1e-9, coarse=coarse)
+
+    # busy falls to its dip level while tck is high
+    dips = [pulse[:4] + (dip, VDD) for pulse, dip in zip(osc_pulses(), BUSY_DIPS)]
+    _, busy = pulse_wave(dips, 0.65, first_level=VDD, coarse=coarse)
 
     cut_time, tck = cut(time, tck, stop)
     _, current = cut(time, sign * current, stop)
-    return [("time", cut_time), ("v(tck)", tck), ("i(vsup)", current)]
+    _, busy = cut(time, busy, stop)
+    return [("time", cut_time), ("v(tck)", tck), ("i(vsup)", current), ("v(xdut.busy)", busy)]
 
 
-def startup_columns(runts, stop):
+def startup_columns(runts, stop, coarse=()):
     edge = ramp(20e-9, 0.0, VDD)
     pulses = []
     if runts:
         pulses.append((0.3e-3, 0.1e-3, edge, edge, VDD, 0.0))
         pulses.append((20e-3, 1e-3, 1e-6, 1e-6, 0.5 * VDD, 0.0))
     pulses += [(0.151 + 0.1 * index, 2e-3, edge, edge, VDD, 0.0) for index in range(7)]
-    time, tck = cut(*pulse_wave(pulses, 0.76), stop)
+    time, tck = cut(*pulse_wave(pulses, 0.76, coarse=coarse), stop)
     return [("time", time), ("v(tck)", tck)]
+
+
+# Supply sweeps: the frequency at each level against 10 Hz at 1.8 V, with the
+# worst change up (supply) or down (supply_down).
+SUPPLY_FREQUENCIES = {
+    "supply": {1.4: 10.5, 1.8: 10.0, 1.95: 9.7},
+    "supply_down": {1.4: 10.2, 1.8: 10.0, 1.95: 9.4},
+}
+
+
+def supply_columns(vdd, frequency, coarse=()):
+    """Six pulses at the given frequency, 1 ms high, 20 ns edges; settle after the first."""
+    period = 1.0 / frequency
+    edge = ramp(20e-9, 0.0, vdd) * VDD / vdd
+    pulses = [(0.05 + period * index, 1e-3, edge, edge, vdd, 0.0) for index in range(6)]
+    end = 0.05 + 5 * period + 2e-3
+    time, tck = pulse_wave(pulses, end, coarse=coarse)
+    settle = 0.05 + 0.5 * period
+    return [("time", time), ("v(tck)", tck)], {"vdd": vdd, "settle": settle, "tstop": end}
+
+
+def open_gap(columns, start, end):
+    """Drop the rows strictly between start and end, as a long integrator step would."""
+    time = columns[0][1]
+    keep = (time <= start) | (time >= end)
+    return [(name, values[keep]) for name, values in columns]
 
 
 def table_columns(ramp_voltages, **currents):
@@ -109,12 +155,15 @@ def table_columns(ramp_voltages, **currents):
 
 
 # Slow sweeps: the ramp source and the comparator input rise from 0 at 20 ms
-# to VDD at 120 ms; busy falls over 1 ms centred where the input is at VH; the
-# bank source steps up and down over 1 ms, with a steady current into the node.
+# to VDD at 220 ms; busy falls over 1 ms centred where the input is at VH; the
+# bank source steps up and down over 1 ms, then holds the node at seven levels
+# from 0 to VDD for 20 ms each, while the node's loads give it a leakage
+# current that falls with the voltage.
 SWEEP_VH = 1.0
 SWEEP_CRAMP = 1e-12
-SWEEP_STEADY_A = 5e-12
 BUSY_FALL_S = 1e-3
+SWEEP_RATE = VDD / 200e-3
+SWEEP_STOP_S = 0.37
 
 
 def sweep_current(voltage):
@@ -122,23 +171,38 @@ def sweep_current(voltage):
     return (100.0 - 10.0 * voltage) * 1e-12
 
 
-def sweep_columns(trips, stop=0.13):
-    trip = 20e-3 + SWEEP_VH / VDD * 100e-3
-    corners = [0.0, 20e-3, 120e-3, 124e-3, 124.5e-3, 125e-3, 126e-3, 128e-3, 129e-3,
-               trip - BUSY_FALL_S / 2, trip + BUSY_FALL_S / 2, 0.13]
-    time = np.union1d(np.round(np.arange(0.0, 0.13 + 1e-9, 50e-6), 9), corners)
+def sweep_leak(voltage):
+    # leakage into the node, 5 pA at 0 V and 2 pA per volt less
+    return (5.0 - 2.0 * voltage) * 1e-12
+
+
+def sweep_columns(trips, stop=SWEEP_STOP_S):
+    trip = 20e-3 + SWEEP_VH / SWEEP_RATE
+    bank_times = [0.0, 224e-3, 224.5e-3, 225e-3, 226e-3, 228e-3, 229e-3, 230e-3, 250e-3]
+    bank_levels = [0.8, 0.8, 0.2, 0.2, 1.4, 1.4, 0.2, 0.0, 0.0]
+    for index in range(1, 7):
+        bank_times += [250e-3 + 20e-3 * index - 19e-3, 250e-3 + 20e-3 * index]
+        bank_levels += [index * VDD / 6, index * VDD / 6]
+    corners = [0.0, 20e-3, 220e-3, trip - BUSY_FALL_S / 2, trip + BUSY_FALL_S / 2] + bank_times
+    # round both to the same digits, so that no two times print alike
+    time = np.union1d(np.round(np.arange(0.0, SWEEP_STOP_S + 1e-9, 50e-6), 9), np.round(corners, 9))
     time = time[time <= stop]
-    ramp_v = np.interp(time, [0.0, 20e-3, 120e-3], [0.0, 0.0, VDD])
+    ramp_v = np.interp(time, [0.0, 20e-3, 220e-3], [0.0, 0.0, VDD])
     busy = np.interp(time, [trip - BUSY_FALL_S / 2, trip + BUSY_FALL_S / 2], [VDD, 0.0])
     if not trips:
         busy = np.full_like(time, VDD)
-    bank = np.interp(time, [0.0, 124e-3, 124.5e-3, 125e-3, 126e-3, 128e-3, 129e-3],
-                     [0.8, 0.8, 0.2, 0.2, 1.4, 1.4, 0.2])
-    # The bank source takes the steady current and gives C dV/dt.
-    bank_current = SWEEP_STEADY_A - SWEEP_CRAMP * np.gradient(bank, time)
+    bank = np.interp(time, bank_times, bank_levels)
+    # The bank source takes the leakage and gives C dV/dt.
+    bank_current = sweep_leak(bank) - SWEEP_CRAMP * np.gradient(bank, time)
     return [("time", time), ("v(ramp)", ramp_v), ("i(vchg)", sweep_current(ramp_v)),
             ("v(in)", ramp_v), ("v(busy)", busy), ("v(bank)", bank), ("i(vbank)", bank_current)]
 
+
+# The jitter bench biases its probe comparator where busy has fallen to 80 %
+# of VDD on the sweep: 0.3 ms before the trip, where busy falls 200 times as
+# fast as the input.
+JITTER_PROBE_V = SWEEP_VH - 0.3e-3 * SWEEP_RATE
+JITTER_GAIN = -(VDD / BUSY_FALL_S) / SWEEP_RATE
 
 # White noise at the outputs of the two noise analyses: the ramp current read
 # through 1e12 Ohm, and busy.
@@ -152,7 +216,8 @@ LOG_FAILED = "Note: Starting source stepping\nWarning: source stepping failed\n"
 
 
 def noise_columns(level):
-    frequency = 10.0 ** np.arange(-3.0, 5.01, 0.1)
+    # round to 11 digits so that the file does not depend on the last bit of pow
+    frequency = np.array([float(f"{value:.10e}") for value in 10.0 ** (np.arange(81) / 10.0 - 3.0)])
     return [("frequency", frequency), ("onoise_spectrum", np.full_like(frequency, level))]
 
 
@@ -198,6 +263,10 @@ def cases():
     files["osc_reversed/osc.cfg"] = osc_config
     files["osc_bad_config/osc.dat"] = osc
     files["osc_bad_config/osc.cfg"] = NOTICE + "settle = 150m\n"
+    files["osc_coarse_rise/osc.dat"] = wrdata_text(osc_columns(coarse=(3,)))
+    files["osc_coarse_rise/osc.cfg"] = osc_config
+    files["osc_coarse_settle/osc.dat"] = wrdata_text(osc_columns(coarse=(0,)))
+    files["osc_coarse_settle/osc.cfg"] = osc_config
 
     # start-up
     files["startup/startup.dat"] = wrdata_text(startup_columns(False, 0.7515))
@@ -206,6 +275,27 @@ def cases():
     files["startup_runts/startup.cfg"] = config_text({"ramp_end": 1e-3})
     files["startup_cut/startup.dat"] = wrdata_text(startup_columns(False, 0.4))
     files["startup_cut/startup.cfg"] = config_text({"ramp_end": 1e-3})
+    files["startup_gap/startup.dat"] = wrdata_text(
+        open_gap(startup_columns(False, 0.7515), 0.2509, 0.2512))
+    files["startup_gap/startup.cfg"] = config_text({"ramp_end": 1e-3})
+
+    # supply sweeps, good, with a coarse edge and with a level missing
+    for case, levels in SUPPLY_FREQUENCIES.items():
+        files[f"{case}/supply.cfg"] = config_text({"points": len(levels)})
+        for index, (vdd, frequency) in enumerate(levels.items(), start=1):
+            columns, settings = supply_columns(vdd, frequency)
+            files[f"{case}/supply{index}.dat"] = wrdata_text(columns)
+            files[f"{case}/supply{index}.cfg"] = config_text(settings)
+    for index, (vdd, frequency) in enumerate(SUPPLY_FREQUENCIES["supply"].items(), start=1):
+        columns, settings = supply_columns(vdd, frequency)
+        gap = open_gap(columns, 0.4499, 0.4502) if index == 2 else columns
+        files[f"supply_gap/supply{index}.dat"] = wrdata_text(gap)
+        files[f"supply_gap/supply{index}.cfg"] = config_text(settings)
+        if index != 3:
+            files[f"supply_missing/supply{index}.dat"] = wrdata_text(columns)
+            files[f"supply_missing/supply{index}.cfg"] = config_text(settings)
+    files["supply_gap/supply.cfg"] = config_text({"points": 3})
+    files["supply_missing/supply.cfg"] = config_text({"points": 3})
 
     # reset-switch leakage, into and out of the ramp
     voltages = np.round(np.arange(13) * 0.1, 12)
@@ -223,8 +313,9 @@ def cases():
     sweeps = sweep_columns(trips=True)
     files["spread/spread.dat"] = wrdata_text(sweeps)
     files["spread_no_trip/spread.dat"] = wrdata_text(sweep_columns(trips=False))
-    files["spread_cut/spread.dat"] = wrdata_text(sweep_columns(trips=True, stop=0.1))
+    files["spread_cut/spread.dat"] = wrdata_text(sweep_columns(trips=True, stop=0.3))
     files["jitter/jitter.dat"] = wrdata_text(sweeps)
+    files["jitter/jitter.cfg"] = config_text({"probe": JITTER_PROBE_V})
     files["jitter/jitter_isrc.dat"] = wrdata_text(noise_columns(SOURCE_NOISE_V))
     files["jitter/jitter_cmp.dat"] = wrdata_text(noise_columns(COMPARATOR_NOISE_V))
     return files
