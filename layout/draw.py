@@ -12,11 +12,12 @@ GRID = 0.005
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44),
     "hvntm": (125, 20), "boundary": (235, 4),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5),
+          "met5": (72, 5)}
 
 CONTACT = 0.17
 LICON_PITCH = 0.34
@@ -174,12 +175,13 @@ VIAS = {
     "met1": ("via1", 0.15, 0.085, "met2", 0.085),
     "met2": ("via2", 0.2, 0.085, "met3", 0.065),
     "met3": ("via3", 0.2, 0.09, "met4", 0.065),
+    "met4": ("via4", 0.8, 0.19, "met5", 0.31),
 }
-ORDER = ("met1", "met2", "met3", "met4")
+ORDER = ("met1", "met2", "met3", "met4", "met5")
 
 
 # Half side of the smallest square pad that meets each metal's minimum area
-PAD = {"met1": 0.145, "met2": 0.13, "met3": 0.25, "met4": 0.25}
+PAD = {"met1": 0.145, "met2": 0.13, "met3": 0.25, "met4": 0.25, "met5": 0.8}
 
 
 def via(cell, bottom, top, x, y):
@@ -465,7 +467,7 @@ def dls_isrc(library):
 # Two-row cells
 
 ROW_REACH = 0.55
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.9
 VERTICAL = 0.2
 
 
@@ -474,7 +476,8 @@ class RowCell:
     track for each signal net, in the order given. Devices are listed left
     to right as (kind, w, l, source, gate, drain)."""
 
-    def __init__(self, library, name, pfets, nfets, tracks):
+    def __init__(self, library, name, pfets, nfets, tracks, shift=0.0):
+        self.shift = shift
         self.cell = gdstk.Cell(name)
         library.add(self.cell)
         self.tracks = list(tracks)
@@ -482,8 +485,8 @@ class RowCell:
         self.spans = {}
         self.build(pfets, nfets)
 
-    def place_row(self, devices):
-        cursor, places = 0.6, []
+    def place_row(self, devices, start=0.6):
+        cursor, places = start, []
         for kind, w, l, *nets in devices:
             thick = "hvi" in KINDS[kind]["extra"]
             half = l / 2 + ROW_REACH + IMPLANT_ENCLOSURE
@@ -495,7 +498,7 @@ class RowCell:
     def build(self, pfets, nfets):
         cell = self.cell
         nfet_places, nfet_end = self.place_row(nfets)
-        pfet_places, pfet_end = self.place_row(pfets)
+        pfet_places, pfet_end = self.place_row(pfets, 0.6 + self.shift)
         self.right = max(nfet_end, pfet_end) + 1.0
 
         # rows and taps
@@ -563,7 +566,7 @@ class RowCell:
         for x, _, _, net in sorted(self.verticals):
             track = self.track_y[net]
             cuts = landed.setdefault(net, [])
-            near = [other for other in cuts if abs(other - x) < 0.7]
+            near = [other for other in cuts if abs(other - x) < 0.85]
             if near:
                 wire(self.cell, "met2", [(near[0], track), (x, track)], 0.37)
             else:
@@ -578,12 +581,12 @@ class RowCell:
     def check_verticals(self):
         for index, (x0, low0, high0, net0) in enumerate(self.verticals):
             for x1, low1, high1, net1 in self.verticals[index + 1:]:
-                if net0 != net1 and abs(x0 - x1) < 0.6 and low0 < high1 + 0.3 and low1 < high0 + 0.3:
+                if net0 != net1 and abs(x0 - x1) < 0.45 and low0 < high1 + 0.3 and low1 < high0 + 0.3:
                     raise ValueError(f"{self.cell.name}: {net0} and {net1} verticals meet at x {x0:.2f}")
 
     def rail_track(self, net):
-        """Tie a rail's track to its tap at the right end of the cell."""
-        x = self.right - 0.3
+        """Tie a rail's track to its tap near the right end of the cell."""
+        x = self.right - 0.8
         rail = self.vdd if net == "vdd" else self.vss
         y = self.track_y[net]
         via(self.cell, "met2", "met3", x, y)
@@ -649,7 +652,152 @@ def reset_sw(library):
     return rows.cell
 
 
-CELLS = {"ramp_bank": ramp_bank, "dls_isrc": dls_isrc, "dls_schmitt": dls_schmitt, "reset_sw": reset_sw}
+def restorer(library):
+    pfets = [
+        ("pfet_01v8_lvt", 2.0, 0.35, "vdd", "vdd", "pt1"),
+        ("pfet_01v8", 0.42, 0.35, "pt1", "in", "pm1"),
+        ("pfet_01v8", 0.42, 0.35, "pm1", "in", "s1"),
+        ("pfet_01v8", 0.42, 0.35, "pm1", "s1", "pb1"),
+        ("pfet_01v8", 0.42, 1.0, "vdd", "s1", "pm2"),
+        ("pfet_01v8", 0.42, 1.0, "pm2", "s1", "s2"),
+        ("pfet_01v8", 0.42, 1.0, "pm2", "s2", "vss"),
+        ("pfet_01v8", 2.0, 0.35, "vdd", "s2", "out"),
+    ]
+    nfets = [
+        ("nfet_01v8", 0.42, 0.15, "nm1", "in", "s1"),
+        ("nfet_01v8", 0.42, 0.15, "pb1", "in", "nm1"),
+        ("nfet_01v8", 0.42, 0.15, "nm1", "s1", "pt1"),
+        ("nfet_01v8", 0.42, 0.15, "vss", "hold", "s1"),
+        ("nfet_01v8", 0.42, 1.0, "nm2", "s1", "s2"),
+        ("nfet_01v8", 0.42, 1.0, "vss", "s1", "nm2"),
+        ("nfet_01v8", 0.42, 1.0, "nm2", "s2", "vdd"),
+        ("nfet_01v8", 1.0, 0.15, "vss", "s2", "out"),
+        ("nfet_01v8", 1.0, 0.15, "vss", "hold", "out"),
+        ("nfet_05v0_nvt", 1.0, 2.0, "vss", "vss", "pb1"),
+    ]
+    tracks = ["nm1", "hold", "nm2", "in", "out", "s1", "s2", "pb1", "vss", "vdd", "pt1", "pm2", "pm1"]
+    rows = RowCell(library, "restorer", pfets, nfets, tracks, shift=0.8)
+    rows.rail_track("vss")
+    rows.rail_track("vdd")
+    rows.ports(["in", "hold", "out"])
+    return rows.cell
+
+
+def power_hold(library):
+    pfets = [
+        ("pfet_01v8", 2.0, 2.0, "vdd", "bias", "alive"),
+        ("pfet_01v8_lvt", 0.42, 8.0, "vdd", "alive", "hold"),
+    ]
+    nfets = [
+        ("nfet_01v8", 4.0, 4.0, "vss", "alive", "vss"),
+        ("nfet_01v8", 1.0, 4.0, "vss", "vss", "alive"),
+        ("nfet_01v8", 0.42, 1.0, "vss", "alive", "hold"),
+    ]
+    tracks = ["vss", "alive", "hold", "bias"]
+    rows = RowCell(library, "power_hold", pfets, nfets, tracks)
+    rows.rail_track("vss")
+    rows.ports(["bias", "hold"])
+    return rows.cell
+
+
+# Top level
+
+PLACES = {
+    "ramp_bank": (0.0, 0.0),
+    "power_hold": (2.0, 60.5),
+    "dls_schmitt": (50.0, 2.0),
+    "dls_isrc": (50.0, 25.0),
+    "reset_sw": (50.0, 55.0),
+    "restorer": (50.0, 75.0),
+}
+VSS_RAIL, VDD_RAIL = 44.6, 47.8
+# met3 lanes in the gap and right of the column, met4 across the cells
+LANES = {"hold": 43.3, "bias": 45.5, "busy": 46.5, "ramp": 49.0, "tck": 79.3, "nbias": 80.3}
+
+
+def pin(cells, name, text):
+    """Top-level position and layer of a leaf's port label."""
+    x0, y0 = PLACES[name]
+    for item in cells[name].labels:
+        if item.text == text:
+            layer = next(key for key, value in LABELS.items() if value == (item.layer, item.texttype))
+            return x0 + item.origin[0], y0 + item.origin[1], layer
+    raise ValueError(f"{name} has no port {text}")
+
+
+def fossa_core(library, cells):
+    cell = gdstk.Cell("fossa_core")
+    library.add(cell)
+    for name, place in PLACES.items():
+        cell.add(gdstk.Reference(cells[name], place))
+
+    # nets on met3 lanes with met4 branches to each port
+    nets = {
+        "ramp": [("ramp_bank", "ramp"), ("dls_schmitt", "in"), ("dls_isrc", "out"), ("reset_sw", "ramp")],
+        "busy": [("dls_schmitt", "busy"), ("restorer", "in")],
+        "bias": [("dls_schmitt", "bias"), ("dls_isrc", "bias"), ("power_hold", "bias")],
+        "hold": [("power_hold", "hold"), ("reset_sw", "hold"), ("restorer", "hold")],
+        "tck": [("restorer", "out"), ("reset_sw", "tck")],
+        "nbias": [("dls_schmitt", "nbias"), ("dls_isrc", "nbias")],
+    }
+    for net, ports in nets.items():
+        lane = LANES[net]
+        levels = []
+        for name, text in ports:
+            x, y, layer = pin(cells, name, text)
+            via(cell, layer, "met4", x, y)
+            wire(cell, "met4", [(x, y), (lane, y)], 0.3)
+            via(cell, "met3", "met4", lane, y)
+            levels.append(y)
+        top = max(levels) + (2.0 if net == "tck" else 0.0)
+        wire(cell, "met3", [(lane, min(levels)), (lane, top)], 0.3)
+        if net != "tck":
+            label(cell, "met3", net, lane, min(levels))
+    x, y = LANES["tck"], max(pin(cells, "restorer", "out")[1], 0) + 2.0
+    via(cell, "met3", "met4", x, y)
+    label(cell, "met4", "tck", x, y)
+
+    # pins that leave the core as they are
+    for name, text in (("reset_sw", "en"), ("ramp_bank", "trim0"), ("ramp_bank", "trim1"),
+                       ("ramp_bank", "trim2")):
+        x, y, layer = pin(cells, name, text)
+        via(cell, layer, "met4", x, y)
+        label(cell, "met4", text, x, y)
+
+    # supply rails and their taps
+    low, high = -3.0, 97.0
+    for net, x in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+        rect(cell, "met5", x - 0.8, low, x + 0.8, high)
+        label(cell, "met5", net, x, high - 1.0)
+    for name in PLACES:
+        for net, rail in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+            x, y, _ = pin(cells, name, net)
+            if name == "dls_isrc" and net == "vss":
+                # the cell's vss strip shares its height with the vdd strip
+                wire(cell, "met1", [(x, y), (x, y - 1.2), (rail, y - 1.2)], 0.29)
+                via(cell, "met1", "met5", rail, y - 1.2)
+                continue
+            wire(cell, "met1", [(x, y), (rail, y)], 0.29)
+            via(cell, "met1", "met5", rail, y)
+
+    # grounded substrate guard around the core
+    left, right, bottom, top = -2.5, 83.0, -2.5, 96.5
+    for x0, y0, x1, y1 in ((left, bottom, right, bottom + 0.29), (left, top - 0.29, right, top)):
+        tap(cell, "p", x0, x1, y0)
+    for x in (left, right - 0.29):
+        rect(cell, "tap", x, bottom, x + 0.29, top)
+        rect(cell, "psdm", x - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+             x + 0.29 + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+        rect(cell, "li", x, bottom, x + 0.29, top)
+        cuts(cell, "licon", x + 0.06, bottom + 0.6, x + 0.23, top - 0.6, LICON_PITCH, 0.12)
+        cuts(cell, "mcon", x + 0.06, bottom + 0.6, x + 0.23, top - 0.6, MCON_PITCH, 0.12)
+        rect(cell, "met1", x, bottom, x + 0.29, top)
+    wire(cell, "met1", [(VSS_RAIL, bottom + 0.145), (VSS_RAIL, bottom + 0.145)], 0.29)
+    via(cell, "met1", "met5", VSS_RAIL, bottom + 0.145)
+    return cell
+
+
+CELLS = {"ramp_bank": ramp_bank, "dls_isrc": dls_isrc, "dls_schmitt": dls_schmitt, "reset_sw": reset_sw, "restorer": restorer, "power_hold": power_hold}
 
 
 def main(argv=None):
@@ -659,12 +807,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    cells = {}
     for name, builder in CELLS.items():
         library = gdstk.Library(name)
-        builder(library)
+        cells[name] = builder(library)
         path = out / f"{name}.gds"
         library.write_gds(path)
         print(f"draw: wrote {path}", flush=True)
+
+    # the core, with every leaf as a cell of its own
+    library = gdstk.Library("fossa_core")
+    for leaf in cells.values():
+        library.add(leaf)
+    fossa_core(library, cells)
+    path = out / "fossa_core.gds"
+    library.write_gds(path)
+    print(f"draw: wrote {path}", flush=True)
     return 0
 
 

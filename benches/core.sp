@@ -1,0 +1,26 @@
+* fossa-tick drawn core free-running at mid trim
+
+* supplies, the buffer on its own
+vsup vdd 0 pwl 0 0 1m {vdd}
+vbuf vbuf 0 pwl 0 0 1m {vdd}
+
+* pins through 10 kOhm
+ven enpin 0 pwl 0 0 1m {vdd}
+ren enpin en 10k
+vtrim0 t0pin 0 0
+rtrim0 t0pin trim0 10k
+vtrim1 t1pin 0 0
+rtrim1 t1pin trim1 10k
+vtrim2 t2pin 0 pwl 0 0 1m {vdd}
+rtrim2 t2pin trim2 10k
+
+* The core's extraction carries its own wiring, so it runs bare, wrapped
+* so that its inner nets keep the names that the run records.
+.subckt bare vdd vss en trim0 trim1 trim2 tck
+xcore vdd vss en trim0 trim1 trim2 tck ramp bias nbias busy hold fossa_core
+.ends bare
+xdut vdd 0 en trim0 trim1 trim2 tck bare
+xload tck 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_2
+
+.include $ROOT/benches/osc_run.inc
+.end
