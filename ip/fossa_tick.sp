@@ -4,12 +4,15 @@
 .subckt fossa_tick vdd vss en trim0 trim1 trim2 tck
 xcore vdd vss en trim0 trim1 trim2 tck ramp bias nbias busy hold fossa_core
 
-* top-level wiring, estimates until the drawn core is extracted
-cwireramp ramp vss 20f
-cwirebias bias vss 10f
-cwirenbias nbias vss 5f
-cwirebusy busy vss 3f
-cwirehold hold vss 5f
-cwiretck tck vss 10f
+* top-level wiring of the drawn core, lumped to vss
+* The values are those of python3 -m fossa.routing after signoff run
+* signoff/fossa_core.toml: the core's extracted capacitance on each net less
+* what the leaves' own extractions hold.
+cwireramp ramp vss 10.7f
+cwirebias bias vss 16.0f
+cwirenbias nbias vss 3.5f
+cwirebusy busy vss 10.9f
+cwirehold hold vss 9.5f
+cwiretck tck vss 4.1f
 
 .ends fossa_tick
