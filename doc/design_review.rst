@@ -1,21 +1,26 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, for ordinary operation,
-for limits and mode changes, and for budgets. The reviews worked concrete cases
-with figures from the kit's model files and ran no simulation. A second reading
-of the plan added case 11. The table keeps each case that held for the plan,
-its fix, and the test or run that covers it now. A run marked *run* names its
-figure, which comes from the schematic. A case marked *pending* waits for a
+The plan was reviewed twice by reviews that had no part in it: once before
+any circuit was designed, and once after the first cut had run. Each review
+worked concrete cases with figures from the kit's models and, in the second
+round, from the first cut's measured figures. The table keeps every case that
+held, its fix and the test or run that covers it now in the rebuilt timer. A
+run marked *run* names its figure and says whether it comes from the
+schematic or from the extracted layout. A case marked *pending* waits for a
 part that is not built yet and stands in signoff/pending.
 
 Runs named below:
 
-* tolerance: ``make tolerance`` (whole circuit, own row)
-* isrc and restorer block runs: ``make blocks``
-* enable and ramps: ``make enable`` and ``make ramps``
-* signoff benches: ``signoff run signoff/fossa_tick.toml`` (osc, supply,
-  startup, leak, spread, jitter)
+* CI: ``signoff run signoff/fossa_tick.toml`` (osc, supply, startup, leak,
+  spread, jitter), on the extracted leaves with the core's extracted routing
+  loads, and ``signoff sim`` of the same benches on the schematic
+* sizing: ``make sizing`` (cell tables at 29 process, supply and temperature
+  points)
+* own rows: ``signoff sim benches/own.toml BENCH`` (``make own``), on the
+  schematic, at the locked corners and the crossings
+* core: ``signoff run signoff/fossa_core.toml`` (DRC, LVS and extraction of
+  every cell and of the drawn core)
 
 .. list-table::
    :header-rows: 1
@@ -27,97 +32,172 @@ Runs named below:
      - Fix
      - Covered by
    * - 1
-     - ngspice's default gmin, abstol and chgtol are the size of the signals.
-       gmin across the ramp's junctions adds picoamps against the charging
-       current, so the frequency reads high at tt, and at ss the ramp can
-       settle below VH.
+     - ngspice's default gmin, abstol and chgtol are the size of the signals,
+       so gmin across the ramp's junctions adds picoamps and at ss the ramp
+       can settle below VH.
      - Blocks freq_corners, start-up at ss and the model.
-     - gmin, abstol and chgtol at most 1e-16 S, 1e-16 A and 1e-18 C in
-       ``[spice] options``.
-     - *Run*, tolerance at tt and ss (1.4 V, 0 C), codes 0 and 7: the largest
-       move when one tolerance is cut by 10 is -0.90 % (ss, code 0), under
-       the 1 % bound.
+     - gmin, abstol and chgtol at most 1e-16 S, 1e-16 A and 1e-18 C in every
+       configuration.
+     - *Run*, own row tolerance at tt and ss (1.4 V, 0 C), codes 0 and 7,
+       each tolerance cut by 10: see TOLERANCE below.
    * - 2
-     - The charging current depends on VDD - V, so a current that is flat
-       over the ramp cannot track a window that grows with VDD.
+     - A current that is flat over the ramp cannot track a window that grows
+       with VDD.
      - Blocks supply.
-     - The current is allowed to fall across the ramp, and its stack mixes
-       short and long devices so that it rises with VDD.
-     - *Run*, isrc block run at tt: ramp-only frequency +20.6 % at 1.4 V and
-       -4.8 % at 1.95 V against 1.8 V. Supply bench: 17.78 % at tt.
-       Still open, on the pending list.
+     - The window no longer grows with VDD: VH is set by a ratio of copies of
+       the cell's current to the input stack's subthreshold current, and the
+       current is flat in VDD.
+     - *Run*, CI supply at tt: 1.20 % (schematic), the stretch 5 % met.
    * - 3
      - A front starved by one long device carries microamps through the slow
-       crossing, about 1 nC per edge.
+       crossing.
      - Blocks power.
      - Front starved by a native nfet at Vgs = 0 and an lvt pfet with its gate
-       on its source, then a regenerative stage and a buffer.
-     - *Run*, restorer block run driven by a dls_schmitt, each on its own
-       supply: the larger edge takes 7.44 pC at tt (55 pC budget), 84.1 pC at
-       ss and 1.74 pC at ff.
+       on its source, then a regenerative stage, and a comparator that
+       regenerates busy before it enters the restorer's window.
+     - *Run*, own row charge per edge and CI power at tt: see CHARGE below.
    * - 4
      - The reset switch leaks into the ramp near 0 V and junctions draw out
-       near VH, so an unsigned leak figure can miss the worst case.
-     - Blocks reset_leak and adds model error.
-     - Leak kept signed, the bench prints the largest magnitude of either
-       sign.
-     - *Run*, leak bench at ff: 0.140 % of the charging current (2.02 pA).
-       pytest cases with an inflow, an outflow and a swapped sign.
+       near VH, so an unsigned figure can miss the worst case.
+     - Blocks reset_leak.
+     - Leak kept signed; the bench prints the largest magnitude and the sign
+       apart.
+     - *Run*, CI leak at ff: 4.21 % (schematic), limit 10 %.
    * - 5
      - A model that takes C(code) at nominal is 13 to 14 % off at the cap
        corners.
      - Blocks model at ss and ff.
-     - Cramp is taken at each corner from the netlist with its parasitics.
-     - *Pending*, model bench. The spread bench already measures Cramp from
-       the netlist (1.032 pF at tt, code 4).
+     - Cramp taken at each corner from the netlist with its parasitics.
+     - The spread bench measures Cramp from the netlist (1.073 pF at tt,
+       schematic). The model is *pending*.
    * - 6
      - At power-up cmp can pass the restorer's upper trip while the first
-       comparator stage settles, which gives a runt.
+       stage settles.
      - Blocks startup_runts.
-     - A defined power-up state (busy held high by a gate capacitance to
-       vdd), runts counted from t = 0.
-     - *Run*, start-up bench at 12 points: no power-up runt at 0 C, but tck
-       follows VDD to 0.4 to 0.6 V during the ramp at tt and ff, 70 C, 1.4 V
-       and ff, 70 C, 1.95 V. Ramps at tt (10 us and 10 ms): 0 runts. Three
-       recorded attempts did not close it (doc/failures.md). Still open, on
-       the pending list.
+     - The power-up hold keeps tck low and the ramp empty until the
+       comparator is alive; runts counted from t = 0.
+     - *Run*, CI startup at its 12 points: see STARTUP below.
    * - 7
      - en falling during tup empties the ramp under a half-switched
-       comparator and can give a short tck pulse.
+       comparator.
      - Blocks the no-runt rule.
-     - The enable latch in reset_sw clears only while en is low and tck is
-       high, so ens falls only during a pulse. ens may rise at any time and
-       powers up low. A falling en can give one more full tick.
-     - *Run*, enable bench at tt, 27 C: 11 points across tup, mid-ramp,
-       mid-pulse and just before VH, 0 runts, restart within 0.95 periods.
-       At ss the reference run shows a double tck edge (see
-       doc/failures.md), so no point was run there. Listed as open.
+     - The ens latch in reset_sw clears only while en is low and tck is high.
+     - *Run*, own row enable at tt and ss, 0 C, ten points: 0 runts, every
+       point held, restart within 1.0 period (schematic).
    * - 8
-     - With C = Cu (6 + code) the frequency steps are 8 to 17 %, so a part
-       between two code windows keeps up to 8 % after trim.
+     - With C = Cu (6 + code) a part between two code windows keeps up to 8 %
+       after trim.
      - Blocks a datasheet target.
-     - The residual per code and per mismatch sample goes in the datasheet,
-       stated plainly.
-     - *Pending*, model trim sweep and the own 8-code trim row.
+     - The residual per code goes in the datasheet, stated plainly.
+     - *Run*, own row trim: monotonic at every corner. The datasheet is
+       *pending*.
    * - 9
-     - The plan's crossing list missed ff at 1.4 V and 70 C, where the DLS
-       gates have the least level margin.
+     - The crossing list missed ff at 1.4 V and 70 C.
      - Corners could not be closed.
      - ff, 1.4 V, 70 C added to the crossings.
-     - *Run* only through the start-up bench (one power-up runt there). The
-       block crossings are pending.
+     - *Run*, own benches at every crossing of benches/own.toml (schematic).
    * - 10
      - A transient with no maximum step crawls at sub-hertz.
      - CI time.
-     - Every transient sets its maximum step.
-     - *Run*, ``.ci/run`` prints its wall time. A whole ``signoff run``
-       took 10 min 48 s on this machine.
+     - Every transient sets its maximum step, and the whole-circuit benches
+       run once and pause on every tck edge.
+     - *Run*, CI wall time printed by ``.ci/run``.
    * - 11
-     - en falling about 0.5 ms before the ramp reaches VH, while the busy
-       latch is still open: ens is half way down when busy closes the latch,
-       rst rises during tup, and tck can rise and fall after less than half
-       its high time.
+     - en falling just before VH, while a latch held by busy is still open,
+       can cut a pulse short.
      - Blocks the no-runt rule.
-     - As case 7: ens can fall only while tck is high.
-     - *Run*, enable bench point before_vh at tt: 0 runts, one extra tick,
-       held, restart in 0.93 periods.
+     - As case 7.
+     - *Run*, as case 7.
+   * - 12
+     - At ss, 1.95 V the first cut's second DLS stage could not switch: one
+       tck edge, then a stall.
+     - Breaks "never stalls" and the start-up rows.
+     - The comparator was rebuilt. Both stages are starved by copies of the
+       cell's current, and the sizing script prints every stage's switching
+       ratio in both directions at every point.
+     - *Run*, sizing: lowest ratio 10.7 (first stage falling, sf). CI startup
+       at ss, 1.95 V, 0 and 70 C: 0 runts, first edge after 1.07 periods
+       (schematic).
+   * - 13
+     - Below about 0.5 V at 70 C tck followed VDD to 0.4 to 0.6 V during the
+       supply ramp.
+     - Breaks startup_runts.
+     - The power-up hold drives tck low from 0.2 V of supply up, and the
+       restorer's output is clamped while hold is high.
+     - *Run*, CI startup_runts and own rows ramps and dip: see STARTUP below.
+   * - 14
+     - The first cut's current cell mirrored a Vgs = 0 reference; nothing in
+       it was stacked or in super-cutoff.
+     - Breaks the specification's description of the cell.
+     - Four native nfets with their gates on vss sit on foot diodes, so Vgs =
+       -V(nbias), about -0.16 V, set by the stack.
+     - *Run*, own row isrc: the natives' Vgs at every corner of
+       benches/own.toml; sizing prints it at 29 points (-0.156 to -0.176 V).
+   * - 15
+     - A saturated output alone cannot flatten the period when VH grows with
+       VDD.
+     - Breaks supply.
+     - The window that is flat in VDD (case 2); the output copy stays
+       saturated with 1 V to spare.
+     - *Run*, sizing: -1.6 % and +1.2 % at 1.4 and 1.95 V at tt (period
+       integral); CI supply 1.20 % (schematic).
+   * - 16
+     - The first cut's span (a = 75, b = 109) left no margin to the band.
+     - Breaks freq_corners and startup_freq.
+     - The cell was chosen by its span from the cell tables: a = 11.1 and
+       b = 14.7 for the native stack against 207.6 and 135.0 for the first
+       cut's lvt pfet output.
+     - *Run*, sizing span table; CI osc at ss 0.839 Hz and ff 133.5 Hz
+       (schematic).
+   * - 17
+     - A hold released on a level lets the timer tick during slow supply
+       ramps.
+     - Breaks the no-runt rule on slow ramps.
+     - The hold follows the supply's slew through a capacitor from vdd and
+       releases only once the slew current has decayed.
+     - *Run*, own row ramps (10 us and 10 ms): see STARTUP below.
+   * - 18
+     - 20 pC per restorer edge is 0.72 nW at 10 Hz.
+     - Budget only.
+     - 30 pJ per cycle at tt, 7 pC per edge, 5 pW for the hold.
+     - *Run*, see CHARGE below.
+   * - 19
+     - A hold latched released survives a supply dip.
+     - Breaks the no-runt rule on a dip.
+     - A stored copy of the supply (mem) and a dip sense set the hold again
+       when vdd falls a threshold under it.
+     - *Run*, own row dip (1.4 V to 0.4 V for 100 us): see STARTUP below.
+   * - 20
+     - The first cut emptied the ramp in 5 ns and pulled busy to -0.2 V.
+     - Risk to the first stage.
+     - The reset devices are W = 0.42, which empty 1 pF from 0.35 V in 75 to
+       121 ns and inject about 2 mV.
+     - *Run*, CI osc busy_min_v: 0.075 V at tt, -0.030 V at ss, 1.03 V at ff
+       (schematic); reset_sw block row on the extracted cell.
+   * - 21
+     - At ss one rising edge was taken in a single 1.9 us step and printed as
+       1502.6 ns.
+     - edge_rise at ss was not measured.
+     - The osc post fails any edge with fewer than 5 samples inside its 10 to
+       90 % band, and the deck reruns with a smaller step cap.
+     - *Run*, CI osc at every corner: every edge resolved; pytest cases for
+       an edge taken in one step.
+   * - 22
+     - The supply bench kept every node of seven transients.
+     - CI time and memory.
+     - Every bench saves only what its post reads and frees each run.
+     - *Run*, CI wall time.
+   * - 23
+     - The own runs templated their decks and called ngspice themselves.
+     - CI time and code that repeats signoff.
+     - Own rows and crossings run through ``signoff sim`` with
+       benches/own.toml; the templating is retired.
+     - *Run*, ``make own``.
+   * - 24
+     - The first cut's output was the pfet_01v8_lvt's own off current, not a
+       copy of its reference.
+     - Explains freq_corners at ss.
+     - The mirror diode carries the whole reference at Vsg of 0.54 to 0.57 V,
+       well inside conduction, and the ramp copies are identical units.
+     - *Run*, own row isrc: reference, diode Vsg and output at every corner;
+       dls_isrc block row: copy within 1.9 to 2.6 % of 2/8 (extracted).

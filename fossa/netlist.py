@@ -71,6 +71,9 @@ def read_netlist(path):
             continue
         fields = text.split()
         head = fields[0].lower()
+        if head == ".include":
+            # every file in ip/ is read in its own right
+            continue
         if head == ".subckt":
             if block is not None or len(fields) < 2:
                 raise NetlistError(f"{where}: unexpected .subckt")

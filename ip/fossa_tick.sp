@@ -8,11 +8,11 @@ xcore vdd vss en trim0 trim1 trim2 tck ramp bias nbias busy hold fossa_core
 * The values are those of python3 -m fossa.routing after signoff run
 * signoff/fossa_core.toml: the core's extracted capacitance on each net less
 * what the leaves' own extractions hold.
-cwireramp ramp vss 10.7f
-cwirebias bias vss 16.0f
-cwirenbias nbias vss 3.5f
-cwirebusy busy vss 10.9f
-cwirehold hold vss 9.5f
-cwiretck tck vss 4.1f
+cwireramp ramp vss 11.5f
+cwirebias bias vss 13.7f
+cwirenbias nbias vss 3.8f
+cwirebusy busy vss 10.5f
+cwirehold hold vss 15.2f
+cwiretck tck vss 4.3f
 
 .ends fossa_tick

@@ -3,12 +3,12 @@
 
 * latch the enable
 xset ensb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the keeper pfet 35 to 1 at ss
-xclra clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear path, en low
-xclrb ensb rstb clr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and rstb low, which means tck high
+xclra clr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clear path, en low; short and wide to beat xkeepn at ss, 1.4 V, 0 C
+xclrb ensb rstb clr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and rstb low, which means tck high; as xclra
 xdrvp ens ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, and its gate area pulls ensb up with vdd at power-up
 xdrvn ens ensb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so ens powers up low
 xkeepp ensb ens vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outweighs the set leakage, loses to the set nfet
-xkeepn ensb ens vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest, so ensb powers up high
+xkeepn ensb ens vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakest, so ensb powers up high and the clear pair wins
 
 * form rstb = not (tck or not ens or hold)
 xnorpa norm ensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum area, rstb only drives gates

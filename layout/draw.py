@@ -467,6 +467,8 @@ def dls_isrc(library):
 # Two-row cells
 
 ROW_REACH = 0.55
+# room between two nwells on different nets, with their margins
+WELL_GAP = 2.8
 TRACK_PITCH = 0.9
 VERTICAL = 0.2
 
@@ -476,8 +478,9 @@ class RowCell:
     track for each signal net, in the order given. Devices are listed left
     to right as (kind, w, l, source, gate, drain)."""
 
-    def __init__(self, library, name, pfets, nfets, tracks, shift=0.0):
+    def __init__(self, library, name, pfets, nfets, tracks, shift=0.0, start=0.6):
         self.shift = shift
+        self.start = start
         self.cell = gdstk.Cell(name)
         library.add(self.cell)
         self.tracks = list(tracks)
@@ -486,19 +489,28 @@ class RowCell:
         self.build(pfets, nfets)
 
     def place_row(self, devices, start=0.6):
-        cursor, places = start, []
+        """Centres left to right. A pfet whose body is not vdd (a seventh
+        field) sits in a well of its own, so those come last, after a gap
+        for the well spacing."""
+        cursor, places, island = start, [], None
         for kind, w, l, *nets in devices:
+            body = nets[3] if len(nets) > 3 else None
+            if body and island is None:
+                island = cursor + WELL_GAP / 2
+                cursor += WELL_GAP
             thick = "hvi" in KINDS[kind]["extra"]
             half = l / 2 + ROW_REACH + IMPLANT_ENCLOSURE
             cursor += 1.0 if thick else 0.0
-            places.append((cursor + half, kind, w, l, nets))
+            places.append((cursor + half, kind, w, l, nets[:3]))
             cursor += 2 * half + (1.3 if thick else 0.3)
+        if island is not None:
+            self.island = (island, body)
         return places, cursor
 
     def build(self, pfets, nfets):
         cell = self.cell
-        nfet_places, nfet_end = self.place_row(nfets)
-        pfet_places, pfet_end = self.place_row(pfets, 0.6 + self.shift)
+        nfet_places, nfet_end = self.place_row(nfets, self.start)
+        pfet_places, pfet_end = self.place_row(pfets, self.start + self.shift)
         self.right = max(nfet_end, pfet_end) + 1.0
 
         # rows and taps
@@ -517,8 +529,17 @@ class RowCell:
         for x, kind, w, l, nets in pfet_places:
             device, _ = mosfet(cell, kind, w, l, x, upper - w / 2, flip=True, reach=ROW_REACH)
             pins.append(("p", device, nets))
-        self.vdd = tap(cell, "n", 0.5, self.right - 0.5, upper + 0.8)
-        rect(cell, "nwell", 0.0, upper - widest - 0.6, self.right, self.vdd[3] + 0.4)
+        well_low, well_high = upper - widest - 0.6, upper + 0.8 + CONTACT + 0.12 + 0.4
+        island = getattr(self, "island", None)
+        main_right = island[0] - WELL_GAP / 2 + 0.3 if island else self.right
+        self.vdd = tap(cell, "n", 0.5, main_right - 0.5, upper + 0.8)
+        rect(cell, "nwell", 0.0, well_low, main_right, well_high)
+        if island:
+            # the other well and its tap, tied to its own net through a track
+            left = island[0] + WELL_GAP / 2 - 0.3
+            rect(cell, "nwell", left, well_low, self.right, well_high)
+            well_tap = tap(cell, "n", left + 0.5, self.right - 0.5, upper + 0.8)
+            self.well_tap = (island[1], well_tap)
         self.track_y = {net: first_track + index * TRACK_PITCH for index, net in enumerate(self.tracks)}
 
         # one implant over each row, so no notch is left between devices
@@ -534,6 +555,12 @@ class RowCell:
         for row, device, nets in pins:
             for side, net in zip(("s", "g", "d"), nets):
                 self.connect(row, side, device[side], net)
+        if island:
+            net, box = self.well_tap
+            x = box[2] - 0.5
+            via(cell, "met1", "met2", x, centre(box)[1])
+            wire(cell, "met2", [(x, centre(box)[1]), (x, self.track_y[net])], VERTICAL)
+            self.verticals.append((x, self.track_y[net], centre(box)[1], net))
         self.check_verticals()
         self.land()
         label(cell, "met1", "vdd", 1.0, centre(self.vdd)[1])
@@ -543,7 +570,9 @@ class RowCell:
         cell = self.cell
         x = (box[0] + box[2]) / 2
         rail = {"n": ("vss", self.vss), "p": ("vdd", self.vdd)}[row]
-        if side != "g" and net == rail[0]:
+        island = getattr(self, "island", None)
+        in_island = row == "p" and island is not None and x > island[0]
+        if side != "g" and net == rail[0] and not in_island:
             end = box[1] if row == "n" else box[3]
             wire(cell, "met1", [(x, end), (x, centre(rail[1])[1])], 0.23)
             return
@@ -584,16 +613,18 @@ class RowCell:
                 if net0 != net1 and abs(x0 - x1) < 0.45 and low0 < high1 + 0.3 and low1 < high0 + 0.3:
                     raise ValueError(f"{self.cell.name}: {net0} and {net1} verticals meet at x {x0:.2f}")
 
-    def rail_track(self, net):
-        """Tie a rail's track to its tap near the right end of the cell."""
-        x = self.right - 0.8
+    def rail_track(self, net, x=None):
+        """Tie a rail's track to its tap, by default near the right end of
+        the cell, the vdd tie inside the vss one."""
+        if x is None:
+            x = self.right - (0.8 if net == "vss" else 1.6)
         rail = self.vdd if net == "vdd" else self.vss
         y = self.track_y[net]
         via(self.cell, "met2", "met3", x, y)
         wire(self.cell, "met2", [(x, y), (x, centre(rail)[1])], 0.3)
         via(self.cell, "met1", "met2", x, centre(rail)[1])
         low, high = self.spans.get(net, (x, x))
-        rect(self.cell, "met3", low - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        rect(self.cell, "met3", min(low, x) - 0.25, y - 0.15, max(high, x) + 0.25, y + 0.15)
 
     def ports(self, names):
         for net in names:
@@ -625,8 +656,8 @@ def dls_schmitt(library):
 
 def reset_sw(library):
     pfets = [
-        ("pfet_01v8", 0.42, 0.5, "vdd", "en", "clr"),
-        ("pfet_01v8", 0.42, 0.5, "clr", "rstb", "ensb"),
+        ("pfet_01v8", 1.0, 0.15, "vdd", "en", "clr"),
+        ("pfet_01v8", 1.0, 0.15, "clr", "rstb", "ensb"),
         ("pfet_01v8", 0.42, 1.0, "vdd", "ens", "ensb"),
         ("pfet_01v8", 0.42, 4.0, "vdd", "ensb", "ens"),
         ("pfet_01v8", 0.42, 0.5, "vdd", "ensb", "norm"),
@@ -637,7 +668,7 @@ def reset_sw(library):
     ]
     nfets = [
         ("nfet_01v8", 1.0, 0.5, "vss", "en", "ensb"),
-        ("nfet_01v8", 0.42, 4.0, "vss", "ens", "ensb"),
+        ("nfet_01v8", 0.42, 8.0, "vss", "ens", "ensb"),
         ("nfet_01v8", 1.0, 0.5, "vss", "ensb", "ens"),
         ("nfet_01v8", 0.42, 0.5, "vss", "ensb", "rstb"),
         ("nfet_01v8", 0.42, 0.5, "vss", "tck", "rstb"),
@@ -646,10 +677,18 @@ def reset_sw(library):
         ("nfet_01v8", 0.42, 1.0, "vss", "rst", "mid"),
         ("nfet_01v8", 0.42, 1.0, "mid", "rst", "ramp"),
     ]
-    tracks = ["en", "ramp", "mid", "rst", "rstb", "ens", "norh", "hold", "norm", "tck", "ensb", "clr"]
+    tracks = ["en", "ensb", "mid", "ramp", "clr", "ens", "tck", "norm", "hold", "rstb", "norh", "rst"]
     rows = RowCell(library, "reset_sw", pfets, nfets, tracks)
     rows.ports(["en", "tck", "hold", "ramp", "rst"])
     return rows.cell
+
+
+# track orders and pfet row shifts that keep every pfet vertical clear of
+# the nfet verticals beside it
+TRACKS_RESTORER = ["nm1", "hold", "nm2", "out", "in", "s1", "s4", "vdd", "pb1", "s3", "pt1", "s2", "pm1", "pm2", "vss"]
+SHIFT_RESTORER = 0.5
+TRACKS_HOLD = ["rise", "dip", "dipmid", "hold", "vdd", "mem", "bias", "alive"]
+SHIFT_HOLD = 0.0
 
 
 def restorer(library):
@@ -658,25 +697,29 @@ def restorer(library):
         ("pfet_01v8", 0.42, 0.35, "pt1", "in", "pm1"),
         ("pfet_01v8", 0.42, 0.35, "pm1", "in", "s1"),
         ("pfet_01v8", 0.42, 0.35, "pm1", "s1", "pb1"),
-        ("pfet_01v8", 0.42, 1.0, "vdd", "s1", "pm2"),
-        ("pfet_01v8", 0.42, 1.0, "pm2", "s1", "s2"),
-        ("pfet_01v8", 0.42, 1.0, "pm2", "s2", "vss"),
-        ("pfet_01v8", 2.0, 0.35, "vdd", "s2", "out"),
+        ("pfet_01v8", 0.42, 0.5, "vdd", "s1", "pm2"),
+        ("pfet_01v8", 0.42, 0.5, "pm2", "s1", "s2"),
+        ("pfet_01v8", 0.42, 2.0, "pm2", "s2", "vss"),
+        ("pfet_01v8", 0.42, 0.35, "vdd", "s2", "s3"),
+        ("pfet_01v8", 0.84, 0.35, "vdd", "s3", "s4"),
+        ("pfet_01v8", 0.84, 0.35, "vdd", "s4", "out"),
     ]
     nfets = [
         ("nfet_01v8", 0.42, 0.15, "nm1", "in", "s1"),
         ("nfet_01v8", 0.42, 0.15, "pb1", "in", "nm1"),
         ("nfet_01v8", 0.42, 0.15, "nm1", "s1", "pt1"),
         ("nfet_01v8", 0.42, 0.15, "vss", "hold", "s1"),
-        ("nfet_01v8", 0.42, 1.0, "nm2", "s1", "s2"),
-        ("nfet_01v8", 0.42, 1.0, "vss", "s1", "nm2"),
-        ("nfet_01v8", 0.42, 1.0, "nm2", "s2", "vdd"),
-        ("nfet_01v8", 1.0, 0.15, "vss", "s2", "out"),
-        ("nfet_01v8", 1.0, 0.15, "vss", "hold", "out"),
+        ("nfet_01v8", 0.42, 0.5, "nm2", "s1", "s2"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "s1", "nm2"),
+        ("nfet_01v8", 0.42, 2.0, "nm2", "s2", "vdd"),
+        ("nfet_01v8", 0.42, 0.15, "vss", "s2", "s3"),
+        ("nfet_01v8", 0.42, 0.15, "vss", "s3", "s4"),
+        ("nfet_01v8", 1.0, 0.15, "vss", "s4", "out"),
+        ("nfet_01v8", 2.0, 0.15, "vss", "hold", "out"),
         ("nfet_05v0_nvt", 1.0, 2.0, "vss", "vss", "pb1"),
     ]
-    tracks = ["nm1", "hold", "nm2", "in", "out", "s1", "s2", "pb1", "vss", "vdd", "pt1", "pm2", "pm1"]
-    rows = RowCell(library, "restorer", pfets, nfets, tracks, shift=0.8)
+    tracks = TRACKS_RESTORER
+    rows = RowCell(library, "restorer", pfets, nfets, tracks, shift=SHIFT_RESTORER)
     rows.rail_track("vss")
     rows.rail_track("vdd")
     rows.ports(["in", "hold", "out"])
@@ -685,17 +728,26 @@ def restorer(library):
 
 def power_hold(library):
     pfets = [
-        ("pfet_01v8", 2.0, 2.0, "vdd", "bias", "alive"),
-        ("pfet_01v8_lvt", 0.42, 8.0, "vdd", "alive", "hold"),
+        ("pfet_01v8", 6.0, 10.0, "vdd", "rise", "vdd"),
+        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "alive"),
+        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "alive"),
+        ("pfet_01v8", 0.42, 8.0, "vdd", "hold", "alive"),
+        ("pfet_01v8_lvt", 0.42, 4.0, "vdd", "alive", "hold"),
+        ("pfet_01v8", 0.42, 1.0, "vdd", "mem", "mem", "mem"),
+        ("pfet_01v8", 0.42, 0.5, "mem", "vdd", "dip", "mem"),
     ]
     nfets = [
-        ("nfet_01v8", 4.0, 4.0, "vss", "alive", "vss"),
-        ("nfet_01v8", 1.0, 4.0, "vss", "vss", "alive"),
-        ("nfet_01v8", 0.42, 1.0, "vss", "alive", "hold"),
+        ("nfet_01v8", 5.0, 7.0, "vss", "mem", "vss"),
+        ("nfet_01v8", 0.42, 16.0, "dipmid", "vdd", "dip"),
+        ("nfet_01v8", 0.42, 16.0, "vss", "vdd", "dipmid"),
+        ("nfet_01v8", 0.42, 4.0, "vss", "rise", "rise"),
+        ("nfet_01v8", 0.42, 4.0, "vss", "rise", "alive"),
+        ("nfet_01v8", 0.42, 1.0, "vss", "dip", "alive"),
+        ("nfet_01v8", 1.0, 8.0, "vss", "alive", "hold"),
     ]
-    tracks = ["vss", "alive", "hold", "bias"]
-    rows = RowCell(library, "power_hold", pfets, nfets, tracks)
-    rows.rail_track("vss")
+    # the well on mem sits at the right end, so vdd is tied at the left
+    rows = RowCell(library, "power_hold", pfets, nfets, TRACKS_HOLD, shift=SHIFT_HOLD, start=2.0)
+    rows.rail_track("vdd", x=0.9)
     rows.ports(["bias", "hold"])
     return rows.cell
 
@@ -704,7 +756,7 @@ def power_hold(library):
 
 PLACES = {
     "ramp_bank": (0.0, 0.0),
-    "power_hold": (2.0, 60.5),
+    "power_hold": (2.0, -25.5),
     "dls_schmitt": (50.0, 2.0),
     "dls_isrc": (50.0, 25.0),
     "reset_sw": (50.0, 55.0),
@@ -712,7 +764,10 @@ PLACES = {
 }
 VSS_RAIL, VDD_RAIL = 44.6, 47.8
 # met3 lanes in the gap and right of the column, met4 across the cells
-LANES = {"hold": 43.3, "bias": 45.5, "busy": 46.5, "ramp": 49.0, "tck": 79.3, "nbias": 80.3}
+LANES = {"hold": 43.3, "bias": 45.5, "busy": 46.5, "ramp": 49.0, "tck": 81.0, "nbias": 82.0}
+# power_hold lies under the others, so its ports climb on met4 to these
+# heights above it before they turn to their lanes
+EXITS = {"hold": -1.6, "bias": -0.8}
 
 
 def pin(cells, name, text):
@@ -746,6 +801,9 @@ def fossa_core(library, cells):
         for name, text in ports:
             x, y, layer = pin(cells, name, text)
             via(cell, layer, "met4", x, y)
+            if name == "power_hold":
+                wire(cell, "met4", [(x, y), (x, EXITS[net])], 0.3)
+                y = EXITS[net]
             wire(cell, "met4", [(x, y), (lane, y)], 0.3)
             via(cell, "met3", "met4", lane, y)
             levels.append(y)
@@ -765,7 +823,7 @@ def fossa_core(library, cells):
         label(cell, "met4", text, x, y)
 
     # supply rails and their taps
-    low, high = -3.0, 97.0
+    low, high = -28.5, 100.0
     for net, x in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
         rect(cell, "met5", x - 0.8, low, x + 0.8, high)
         label(cell, "met5", net, x, high - 1.0)
@@ -781,7 +839,7 @@ def fossa_core(library, cells):
             via(cell, "met1", "met5", rail, y)
 
     # grounded substrate guard around the core
-    left, right, bottom, top = -2.5, 83.0, -2.5, 96.5
+    left, right, bottom, top = -2.5, 84.5, -28.0, 99.5
     for x0, y0, x1, y1 in ((left, bottom, right, bottom + 0.29), (left, top - 0.29, right, top)):
         tap(cell, "p", x0, x1, y0)
     for x in (left, right - 0.29):

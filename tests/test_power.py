@@ -1,0 +1,164 @@
+# Power-up, dip and charge post tests
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "power"
+FIGURE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_power_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CASE = load_generator()
+
+
+def run_post(bench, folder, vdd):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt",
+                "SIGNOFF_TEMP": "27"})
+    result = subprocess.run([sys.executable, "-m", "fossa.power", bench], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stderr, end="")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unexpected stdout line {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def passes(bench, case, vdd):
+    code, figures = run_post(bench, CASES / case, vdd)
+    assert code == 0, f"{bench} post failed on {case}"
+    return figures
+
+
+def fails(bench, case, vdd):
+    code, figures = run_post(bench, CASES / case if isinstance(case, str) else case, vdd)
+    assert code != 0 and not figures, f"{bench} post passed on {case}"
+
+
+# generated cases
+
+def test_cases_match_generator(tmp_path):
+    CASE.write_cases(tmp_path)
+    generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
+    committed = {path.relative_to(CASES) for path in CASES.rglob("*")
+                 if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts}
+    assert generated == committed
+    for path in generated:
+        assert (tmp_path / path).read_bytes() == (CASES / path).read_bytes(), f"{path} is stale"
+
+
+# ramps
+
+def test_ramps_known_answer():
+    figures = passes("ramps", "ramps", CASE.RAMP_VDD)
+    first = CASE.RAMP_FIRST + 0.5 * CASE.RAMP_EDGE
+    assert figures["runts"] == 0
+    assert figures["periods"] == pytest.approx((first - CASE.RAMP_END) / CASE.RAMP_PERIOD, rel=1e-4)
+    assert figures["first_ms"] == pytest.approx(1e3 * (first - CASE.RAMP_END), rel=1e-4)
+    assert figures["pulse_vdd_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["freq_hz"] == pytest.approx(1.0 / CASE.RAMP_PERIOD, rel=1e-6)
+
+
+def test_ramps_counts_a_pulse_during_the_ramp():
+    figures = passes("ramps", "ramps_runt", CASE.RAMP_VDD)
+    assert figures["runts"] == 1
+    # the excursion starts near 0.5 ms, half way up the ramp
+    assert figures["pulse_vdd_pct"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_ramps_counts_a_narrow_full_pulse():
+    figures = passes("ramps", "ramps_narrow", CASE.RAMP_VDD)
+    assert figures["runts"] == 1
+    assert figures["periods"] == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["ramps_low_supply", "ramps_short", "ramps_cut"])
+def test_ramps_rejects_a_bad_record(case):
+    fails("ramps", case, CASE.RAMP_VDD)
+
+
+def test_ramps_rejects_a_missing_record(tmp_path):
+    fails("ramps", tmp_path, CASE.RAMP_VDD)
+
+
+# dip
+
+def test_dip_known_answer():
+    figures = passes("dip", "dip", CASE.DIP_VDD)
+    restart = CASE.DIP_RESTART + 0.5 * CASE.RAMP_EDGE
+    assert figures["runts"] == 0
+    assert figures["periods"] == pytest.approx(restart / CASE.RAMP_PERIOD, rel=1e-4)
+    assert figures["first_ms"] == pytest.approx(1e3 * restart, rel=1e-4)
+    assert figures["tck_peak_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dip_counts_a_runt_in_the_dip():
+    figures = passes("dip", "dip_runt", CASE.DIP_VDD)
+    assert figures["runts"] == 1
+    assert figures["tck_peak_pct"] == pytest.approx(100.0 * 0.3 / CASE.DIP_VDD, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["dip_shallow", "dip_no_config", "dip_swapped"])
+def test_dip_rejects_a_bad_record(case):
+    fails("dip", case, CASE.DIP_VDD)
+
+
+# charge
+
+def expected_energy(rises, falls):
+    # whole cycles from the second to the last rising edge
+    cycles = len(rises) - 2
+    vres = sum(rises[1:-1]) + sum(falls[1:-1])
+    static = (CASE.CORE_CURRENT + CASE.HOLD_CURRENT) * CASE.RAMP_PERIOD * cycles
+    return CASE.CHARGE_VDD * (vres + static) / cycles
+
+
+@pytest.mark.parametrize("case", ["charge", "charge_order"])
+def test_charge_known_answer(case):
+    figures = passes("charge", case, CASE.CHARGE_VDD)
+
+    # the first rising and the last falling edge have no whole cycle around them
+    assert figures["rise_pc"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["fall_pc"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["rise_ns"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["fall_ns"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["cycle_pj"] == pytest.approx(
+        1e12 * expected_energy(CASE.CHARGE_RISES, CASE.CHARGE_FALLS), rel=1e-4)
+    assert figures["hold_pw"] == pytest.approx(1e12 * CASE.CHARGE_VDD * CASE.HOLD_CURRENT, rel=1e-4)
+
+    # flip charge is the last pulse that leaves hold low
+    alive_flip = CASE.PULSE_CHARGE * CASE.PULSE_GROWTH ** (CASE.ALIVE_FLIP - 1)
+    mem_flip = CASE.PULSE_CHARGE * CASE.PULSE_GROWTH ** (CASE.MEM_FLIP - 1)
+    alive_coupled = CASE.ALIVE_CAPACITANCE * CASE.ALIVE_BUMP
+    mem_coupled = CASE.MEM_CAPACITANCE * CASE.MEM_BUMP
+    assert figures["alive_flip_fc"] == pytest.approx(1e15 * alive_flip, rel=1e-5)
+    assert figures["mem_flip_fc"] == pytest.approx(1e15 * mem_flip, rel=1e-5)
+    assert figures["alive_coupled_fc"] == pytest.approx(1e15 * alive_coupled, rel=1e-3)
+    assert figures["mem_coupled_fc"] == pytest.approx(1e15 * mem_coupled, rel=1e-3)
+    assert figures["storage_ratio"] == pytest.approx(
+        min(alive_flip / alive_coupled, mem_flip / mem_coupled), rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["charge_coarse", "charge_reversed", "charge_held", "charge_no_mem",
+                                  "charge_cut"])
+def test_charge_rejects_a_bad_record(case):
+    fails("charge", case, CASE.CHARGE_VDD)
+
+
+def test_post_rejects_an_unknown_bench():
+    code, figures = run_post("osc", CASES / "charge", CASE.CHARGE_VDD)
+    assert code == 2 and not figures

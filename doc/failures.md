@@ -152,3 +152,58 @@ a single 1.9 us step, so the bench prints 1502.6 ns for edge_rise. The other
 11 edges of that run measure 3.92 ns, and the restorer block run gives
 3.78 ns. With method = gear, a run of the design with the arming latch of
 attempt 2 above still took one edge in a single step (82.7 us).
+
+## Trim switch pfets leaked more than the charging current
+
+The first ss run of the rebuilt timer gave 0.71 Hz at 1.4 V and 7.2 Hz at
+1.95 V, 0 C. At ss, 0 C the charging current is 0.43 pA, and the off pfets of
+the trim transmission gates (gate at vdd, drain on the ramp) put gate-induced
+drain leakage of about 1 pA into the ramp, which grows about 25 times from 1.4
+to 1.95 V. With VH now under 0.45 V an nfet alone passes the whole ramp range
+at 1.4 V, so the trim switches lost their pfets. The ss frequency moved to
+0.83 Hz at 1.4 V and 0.86 Hz at 1.95 V, and tt dropped from 8.85 to 6.60 Hz,
+which showed that the pfets had also carried about a third of the current at
+tt.
+
+## Mirror units in different model bins
+
+A ramp copy of W = 3, L = 8 next to diode units of W = 2, L = 8 gave the same
+3.0 pA as a single W = 2 unit, not 1.5 times more. The two widths fall in
+different bins of the pfet_01v8 model, whose thresholds differ. The mirror
+now uses identical W = 1, L = 8 units only, eight in the diode and two in the
+ramp copy.
+
+## Comparator input loaded the ramp
+
+The first comparator had two W = 5, L = 4 regeneration devices with their
+gates on the ramp, about 340 fF of gate against the 1 pF bank. The whole
+timer ran 24 % slower than the period integral of the cell's current over
+the bank's capacitance. The input devices are now W = 0.42 and W = 2.1 at
+L = 1, and the sizing tables measure the ramp capacitance by an AC run of the
+ramp node with its real loads (1.048 pF at code 4).
+
+## Reset charge injection
+
+With W = 2, L = 1 reset devices the ramp restarted each cycle at -15 mV,
+because the channel charge of the top device went into the ramp when rst
+fell. That added 5 % to the period and pulled busy below vss. W = 0.42 devices
+leave -3 mV, still empty the ramp within a microsecond at ss, and busy stays
+above 0.07 V.
+
+## Slow busy edge through the restorer
+
+The first current comparator let busy fall over about 2.5 ms, because the
+input stack's current grows only as fast as the ramp rises. The restorer's
+front spent that time inside its switching window and the timer drew 57 pC
+(103 pJ) per cycle at tt. A lift current into the stack's middle node did not
+help, because the nfet that cut it stays on until busy has fallen to about
+0.6 V. A starved second stage now turns busy into cmp about 0.5 V under vdd,
+and cmp enables a regeneration path 15 times wider than the input stack, so
+busy falls in about 10 us. The timer draws 14.9 pC (26.9 pJ) per cycle at tt.
+
+## Threshold sweep started half switched
+
+In a table deck that held every candidate cell and the comparator together,
+the operating point at the start of the input sweep left cmp half way up, and
+the sweep read VH = 0.227 V at ff, 1.4 V, 0 C instead of 0.28 V. The tables
+now sweep the comparator in a deck of its own with the cell and the bank.
