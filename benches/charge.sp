@@ -38,12 +38,14 @@ xstore vstore 0 storebias storehold power_hold
 
 * pulses of 1 ns every 50 us from the time on the start node, each 1.25 times the last
 * Pulse k carries 0.5 fC times 1.25^k. The clocks start far beyond the run and are
-* moved in only for the pulse runs, so the long run keeps its time steps.
+* moved in only for the pulse runs, so the long run keeps its time steps. The
+* pulses stop once hold has flipped, because larger ones drive the node past its
+* junctions and stall the integrator.
 vclock clock 0 pulse(0 1 1e3 0.2n 0.2n 0.8n 50u)
 vstartalive startalive 0 1e3
 vstartmem startmem 0 1e3
-bpullalive xstore.alive 0 i = v(clock) * (time > v(startalive)) * 0.5e-6 * pow(1.25, floor((time - v(startalive)) / 50u))
-bpushmem 0 xstore.mem i = v(clock) * (time > v(startmem)) * 0.5e-6 * pow(1.25, floor((time - v(startmem)) / 50u))
+bpullalive xstore.alive 0 i = v(clock) * (time > v(startalive)) * (v(storehold) < 0.5 * v(vstore)) * 0.5e-6 * pow(1.25, floor((time - v(startalive)) / 50u))
+bpushmem 0 xstore.mem i = v(clock) * (time > v(startmem)) * (v(storehold) < 0.5 * v(vstore)) * 0.5e-6 * pow(1.25, floor((time - v(startmem)) / 50u))
 
 * Integrate with Gear. The trapezoidal rule stepped across whole tck edges at
 * tt and ss, which the post refuses.

@@ -94,11 +94,31 @@ set stop = $&stop
 destroy all
 
 * Run the free-running reference over the whole length. Every point runs
-* with the same length and step, so its record follows the reference
-* exactly until en falls.
-save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
-tran 0.5m $stop 0 0.5m
+* with the same length and step cap, so its record follows the reference
+* until the en edges come near. Truncation error control can let one step
+* cross a whole tck edge, and the solver can then land on the far level for
+* one sample and come back, which reads as a false second edge. A run with
+* an edge of fewer than five samples is run again with another cap, and the
+* post fails any record in which one remains.
+foreach cap 0.5m 0.35m 0.25m 0.17m
+  save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
+  tran $cap $stop 0 $cap
+
+  * count the samples inside the tck edges after the supply ramp, in a
+  * window of eight around each crossing of VDD/2
+  let count = length(time)
+  let inside = (v(tck) gt $low) * (v(tck) lt $high)
+  let swing = (v(tck)[0,count-2] lt $half) * (v(tck)[1,count-1] ge $half) + (v(tck)[0,count-2] ge $half) * (v(tck)[1,count-1] lt $half)
+  let around = inside[1,count-8] + inside[2,count-7] + inside[3,count-6] + inside[4,count-5] + inside[5,count-4] + inside[6,count-3] + inside[7,count-2] + inside[8,count-1]
+  let late = time[4,count-5] gt 1e-3
+  let stepped = vecmax(swing[4,count-5] * late * (around lt 5))
+  if stepped = 0
+    break
+  end
+  echo enable: the reference stepped across an edge with the step capped at $cap s
+end
 set reference = $curplot
+set refcap = $cap
 wrdata enable_ref.dat v(tck) v(en) v(xdut.ramp) v(xdut.busy)
 
 * Find the cycle's edges by interpolation. meas keeps only seven digits,
@@ -173,12 +193,28 @@ while point < 10
   let wave[10] = rises[point] + 10n
   alter @ven[pwl] = wave
   let point = point + 1
-  save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
-  tran 0.5m $stop 0 0.5m
-  wrdata enable_{$number}.dat v(tck) v(en) v(xdut.ramp) v(xdut.busy)
-  echo enable: point $number done
-  destroy $curplot
-  setplot $reference
+  foreach cap $refcap 0.3m 0.2m 0.14m
+    save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
+    tran $cap $stop 0 $cap
+
+    * count the samples inside the tck edges after the supply ramp, in a
+    * window of eight around each crossing of VDD/2
+    let count = length(time)
+    let inside = (v(tck) gt $low) * (v(tck) lt $high)
+    let swing = (v(tck)[0,count-2] lt $half) * (v(tck)[1,count-1] ge $half) + (v(tck)[0,count-2] ge $half) * (v(tck)[1,count-1] lt $half)
+    let around = inside[1,count-8] + inside[2,count-7] + inside[3,count-6] + inside[4,count-5] + inside[5,count-4] + inside[6,count-3] + inside[7,count-2] + inside[8,count-1]
+    let late = time[4,count-5] gt 1e-3
+    let stepped = vecmax(swing[4,count-5] * late * (around lt 5))
+    wrdata enable_{$number}.dat v(tck) v(en) v(xdut.ramp) v(xdut.busy)
+    set stepped = $&stepped
+    destroy $curplot
+    setplot $reference
+    if $stepped = 0
+      break
+    end
+    echo enable: point $number stepped across an edge with the step capped at $cap s
+  end
+  echo enable: point $number done, step capped at $cap s
 end
 .endc
 .end

@@ -31,15 +31,21 @@ set numdgt=17
 * take the supply level from its source
 let corners = @vsup[pwl]
 let top = corners[3]
+let half = 0.5 * top
 let high = 0.9 * top
 let low = 0.1 * top
 set top = $&top
+set half = $&half
 set high = $&high
 set low = $&low
 
 * Run each code pulse by pulse, pausing when tck has risen and when it has
-* fallen, and stop after the sixth pulse or at 100 s. The step is left to
-* the truncation error control between the 0.5 ms caps.
+* fallen, and stop after the sixth pulse or at 100 s.
+* Truncation error control can let one step cross a whole tck edge, and
+* the solver can then land on the far level for one sample and come back,
+* which reads as a false second edge. A run with an edge of fewer than five
+* samples is run again with another cap, and the post fails any record in
+* which one remains.
 foreach code 0 1 2 3 4 5 6 7
   set level0 = 0
   set level1 = 0
@@ -57,37 +63,69 @@ foreach code 0 1 2 3 4 5 6 7
   alter @vtrim1[pwl] = [ 0 0 1m $level1 ]
   alter @vtrim2[pwl] = [ 0 0 1m $level2 ]
 
-  save v(tck)
-  let pulses = 0
-  let last = 0
-  stop when v(tck) > $high
-  tran 0.5m 100 0 0.5m
-  while pulses < 6
-    let last = time[length(time) - 1]
-    if last >= 100
-      break
-    end
-    let risen = last
-    delete all
-    stop when v(tck) < $low
-    resume
-    let last = time[length(time) - 1]
-    if last >= 100
-      break
-    end
-    if last <= risen
-      echo trim: the run stopped at $&last s
-      quit 1
-    end
-    let pulses = pulses + 1
-    delete all
-    if pulses < 6
-      stop when v(tck) > $high
+  foreach cap 0.5m 0.35m 0.25m 0.17m
+    destroy all
+    save v(tck)
+    let pulses = 0
+    let last = 0
+    stop when v(tck) > $high
+    tran $cap 100 0 $cap
+    while pulses < 6
+      let last = time[length(time) - 1]
+      if last >= 100
+        break
+      end
+      let risen = last
+      delete all
+      stop when v(tck) < $low
       resume
+      let last = time[length(time) - 1]
+      if last >= 100
+        break
+      end
+      if last <= risen
+        echo trim: the run stopped at $&last s
+        quit 1
+      end
+      let pulses = pulses + 1
+      delete all
+      if pulses < 6
+        stop when v(tck) > $high
+        resume
+      end
     end
+    delete all
+
+    * count the samples inside the tck edges after the supply ramp, in a
+    * window of eight around each crossing of VDD/2
+    let count = length(time)
+    let inside = (v(tck) gt $low) * (v(tck) lt $high)
+    let swing = (v(tck)[0,count-2] lt $half) * (v(tck)[1,count-1] ge $half) + (v(tck)[0,count-2] ge $half) * (v(tck)[1,count-1] lt $half)
+    let around = inside[1,count-8] + inside[2,count-7] + inside[3,count-6] + inside[4,count-5] + inside[5,count-4] + inside[6,count-3] + inside[7,count-2] + inside[8,count-1]
+    let late = time[4,count-5] gt 1e-3
+    let stepped = vecmax(swing[4,count-5] * late * (around lt 5))
+
+    * the run ends on the last fall, so count that edge back from the end
+    let k = count - 1
+    let tail = 0
+    while k > count - 200
+      if v(tck)[k] ge $high
+        break
+      end
+      if v(tck)[k] gt $low
+        let tail = tail + 1
+      end
+      let k = k - 1
+    end
+    if tail < 5
+      let stepped = 1
+    end
+    if stepped = 0
+      break
+    end
+    echo trim: code $code, an edge was stepped across with the step capped at $cap s
   end
-  delete all
-  echo trim: code $code, $&pulses pulses in $&last s
+  echo trim: code $code, $&pulses pulses in $&last s, step capped at $cap s
   wrdata trim_{$code}.dat v(tck)
   destroy all
 end

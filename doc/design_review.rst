@@ -38,8 +38,10 @@ Runs named below:
      - Blocks freq_corners, start-up at ss and the model.
      - gmin, abstol and chgtol at most 1e-16 S, 1e-16 A and 1e-18 C in every
        configuration.
-     - *Run*, own row tolerance at tt and ss (1.4 V, 0 C), codes 0 and 7,
-       each tolerance cut by 10: see TOLERANCE below.
+     - *Run*, own row tolerance, codes 0 and 7, each tolerance cut by 10:
+       largest move 0.009 % at tt and 0.062 % at ss, 1.4 V, 0 C (schematic),
+       under the 1 % bound. At ff with the MIM's high corner the run stops with
+       a timestep too small, listed in signoff/pending.
    * - 2
      - A current that is flat over the ramp cannot track a window that grows
        with VDD.
@@ -55,7 +57,10 @@ Runs named below:
      - Front starved by a native nfet at Vgs = 0 and an lvt pfet with its gate
        on its source, then a regenerative stage, and a comparator that
        regenerates busy before it enters the restorer's window.
-     - *Run*, own row charge per edge and CI power at tt: see CHARGE below.
+     - *Run*, own row charge, the restorer driven by a dls_schmitt at tt:
+       4.07 pC a rising edge, 2.62 pC a falling edge, 18.9 pJ a cycle
+       (schematic). CI power at tt: 0.177 nW on the schematic, 0.437 nW on the
+       extracted leaves (52 pJ a cycle, listed in signoff/pending).
    * - 4
      - The reset switch leaks into the ramp near 0 V and junctions draw out
        near VH, so an unsigned figure can miss the worst case.
@@ -76,7 +81,8 @@ Runs named below:
      - Blocks startup_runts.
      - The power-up hold keeps tck low and the ramp empty until the
        comparator is alive; runts counted from t = 0.
-     - *Run*, CI startup at its 12 points: see STARTUP below.
+     - *Run*, CI startup at its 12 points: 0 runts, first full edge within
+       1.18 to 1.29 periods (extracted leaves).
    * - 7
      - en falling during tup empties the ramp under a half-switched
        comparator.
@@ -124,7 +130,9 @@ Runs named below:
      - Breaks startup_runts.
      - The power-up hold drives tck low from 0.2 V of supply up, and the
        restorer's output is clamped while hold is high.
-     - *Run*, CI startup_runts and own rows ramps and dip: see STARTUP below.
+     - *Run*, CI startup_runts: 0 at the 12 points (extracted leaves). Own
+       row ramps, 10 us and 10 ms at tt, ss, ff and ff at 1.4 V, 70 C: 0 runts,
+       the first pulse at 100 % of VDD (schematic).
    * - 14
      - The first cut's current cell mirrored a Vgs = 0 reference; nothing in
        it was stacked or in super-cutoff.
@@ -155,18 +163,24 @@ Runs named below:
      - Breaks the no-runt rule on slow ramps.
      - The hold follows the supply's slew through a capacitor from vdd and
        releases only once the slew current has decayed.
-     - *Run*, own row ramps (10 us and 10 ms): see STARTUP below.
+     - *Run*, own row ramps (10 us and 10 ms): 0 runts and the first pulse at
+       the full supply at every point run, up to 1.28 periods after the ramp
+       (schematic).
    * - 18
      - 20 pC per restorer edge is 0.72 nW at 10 Hz.
      - Budget only.
      - 30 pJ per cycle at tt, 7 pC per edge, 5 pW for the hold.
-     - *Run*, see CHARGE below.
+     - *Run*, own row charge at tt: 4.07 and 2.62 pC per edge, 18.9 pJ a
+       cycle, 1.99 pW for the hold (schematic); the extracted leaves take
+       52 pJ a cycle, listed in signoff/pending.
    * - 19
      - A hold latched released survives a supply dip.
      - Breaks the no-runt rule on a dip.
      - A stored copy of the supply (mem) and a dip sense set the hold again
        when vdd falls a threshold under it.
-     - *Run*, own row dip (1.4 V to 0.4 V for 100 us): see STARTUP below.
+     - *Run*, own row dip (1.4 V to 0.4 V for 100 us) at tt and ff, 1.4 V,
+       70 C: 0 runts, tck at most 0.42 % of VDD during the dip, first full
+       edge 1.19 and 1.22 periods after the supply returns (schematic).
    * - 20
      - The first cut emptied the ramp in 5 ns and pulled busy to -0.2 V.
      - Risk to the first stage.

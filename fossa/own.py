@@ -9,6 +9,7 @@ import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
+from fossa.post import environment, progress, run, supply
 
 SUPPLIES = (1.4, 1.8, 1.95)
 SUPPLY_ENDS = (1.4, 1.95)
@@ -33,26 +34,6 @@ MAX_EXTRA_TICKS = 1
 MIN_LANDINGS = 2
 
 
-def progress(bench, message):
-    print(f"{bench}: {message}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
-    return value
-
-
-def supply():
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise MeasureError(f"SIGNOFF_VDD must be positive, not {text!r}")
-    return vdd
 
 
 def read_values(path, required):
@@ -296,7 +277,8 @@ def comparator(folder):
     if not (begin < peak < end) or ramp[-1] > 1e-3:
         raise MeasureError("the input is not one whole triangle")
 
-    figures = [("stepped_edges", float(stepped_edges(time, wave["v(tck)"], vdd, begin)))]
+    measure.check_resolved(time, wave["v(tck)"], vdd, begin)
+    figures = []
     moves = {}
     for name in ("busy", "cmp", "tck"):
         falls_first = name == "busy"
@@ -333,21 +315,10 @@ def comparator(folder):
 
 # Free-running records
 
-def stepped_edges(time, tck, vdd, after):
-    """Full tck edges after after with fewer than measure.MIN_EDGE_POINTS samples inside.
-
-    The integrator took such an edge in a step or two. Its 50 % crossing is
-    still good to that step, and a ringing second edge would count as a
-    runt, so these benches only report the number.
-    """
-    time = np.asarray(time, dtype=float)
-    return sum(1 for _, start, end in measure.full_edges(time, tck, vdd, after)
-               if np.count_nonzero((time > start) & (time < end)) < measure.MIN_EDGE_POINTS)
-
-
 def free_frequency(wave, vdd, periods=FREE_PERIODS):
-    """Frequency over the whole periods after the first tck pulse."""
+    """Frequency over the whole periods after the first tck pulse, every edge resolved."""
     time, tck = wave["time"], wave["v(tck)"]
+    measure.check_resolved(time, tck, vdd, RAMP_END_S)
     edges = measure.rising_edges(time, tck, vdd, RAMP_END_S)
     if len(edges) == 0:
         raise MeasureError("no tck rising edge after the supply ramp")
@@ -367,18 +338,16 @@ def steady_high(wave, vdd):
 
 def trim(folder):
     vdd = supply()
-    frequencies, runt_counts, stepped = [], [], 0
+    frequencies, runt_counts = [], []
     for code in CODES:
         wave = measure.read_wrdata(folder / f"trim_{code}.dat", ["time", "v(tck)"])
         frequencies.append(free_frequency(wave, vdd))
         runt_counts.append(measure.runts(wave["time"], wave["v(tck)"], vdd, steady_high(wave, vdd)))
-        stepped += stepped_edges(wave["time"], wave["v(tck)"], vdd, RAMP_END_S)
         progress("trim", f"code {code}: {frequencies[-1]:.5g} Hz, {runt_counts[-1]} runts")
     steps = [100.0 * (higher / lower - 1.0) for higher, lower in zip(frequencies, frequencies[1:])]
     figures = [(f"freq_code{code}_hz", value) for code, value in zip(CODES, frequencies)]
     figures += [("step_min_pct", min(steps)), ("step_max_pct", max(steps)),
-                ("monotonic", 1.0 if min(steps) > 0 else 0.0), ("runts", float(max(runt_counts))),
-                ("stepped_edges", float(stepped))]
+                ("monotonic", 1.0 if min(steps) > 0 else 0.0), ("runts", float(max(runt_counts)))]
     return figures
 
 
@@ -431,17 +400,16 @@ def tolerance(folder):
         raise MeasureError(f"cannot read the deck: {error.strerror}") from None
     check_settings(values, configured_options(deck))
 
-    frequencies, stepped = {}, 0
+    frequencies = {}
     for code in TOLERANCE_CODES:
         frequencies[code] = {}
         for setting in SETTINGS:
             wave = measure.read_wrdata(folder / f"tolerance_{code}_{setting}.dat", ["time", "v(tck)"])
             frequencies[code][setting] = free_frequency(wave, vdd)
-            stepped += stepped_edges(wave["time"], wave["v(tck)"], vdd, RAMP_END_S)
             progress("tolerance", f"code {code}, {setting}: {frequencies[code][setting]:.6g} Hz")
     move = largest_move(frequencies)
     figures = [(f"freq_code{code}_hz", frequencies[code]["base"]) for code in TOLERANCE_CODES]
-    figures += [("move_pct", abs(move)), ("move_signed_pct", move), ("stepped_edges", float(stepped))]
+    figures += [("move_pct", abs(move)), ("move_signed_pct", move)]
     return figures
 
 
@@ -480,6 +448,7 @@ def judge_point(wave, vdd, fall, rise, period, high, busy_level):
     if levels.tolist() != [True, False, False, True]:
         raise MeasureError(f"en in the record does not fall at {fall:g} s and rise at {rise:g} s")
 
+    measure.check_resolved(time, tck, vdd, RAMP_END_S)
     landed = phase_at(wave, vdd, fall, busy_level)
     runt_count = measure.runts(time, tck, vdd, high)
     rises = measure.rising_edges(time, tck, vdd, fall)
@@ -531,6 +500,7 @@ def enable(folder):
 
     # the reference must be clean, and its cycle where the deck placed it
     reference = measure.read_wrdata(folder / "enable_ref.dat", ENABLE_VECTORS)
+    measure.check_resolved(reference["time"], reference["v(tck)"], vdd, RAMP_END_S)
     reference_runts = measure.runts(reference["time"], reference["v(tck)"], vdd, high)
     if reference_runts:
         raise MeasureError(f"the free-running reference has {reference_runts} runts")
@@ -541,7 +511,7 @@ def enable(folder):
     progress("enable", f"period {period * 1e3:.4g} ms, tup {(values['rising'] - values['crossing']) * 1e6:.4g} us, "
                        f"tck high {high * 1e6:.4g} us")
 
-    runt_total, extra_worst, unheld, restart_worst, misses, stepped = 0, 0, 0, 0.0, 0, 0
+    runt_total, extra_worst, unheld, restart_worst, misses = 0, 0, 0, 0.0, 0
     landings = {phase: 0 for phase in PHASES.values()}
     for number in range(1, POINTS + 1):
         aimed = PHASES.get(int(values[f"point{number}_phase"]))
@@ -550,7 +520,6 @@ def enable(folder):
         landed, runt_count, extra, held, restart, point_misses = judge_point(
             wave, vdd, fall, rise, period, high, values["busy_level"])
         landings[landed] += 1
-        stepped += stepped_edges(wave["time"], wave["v(tck)"], vdd, RAMP_END_S)
         runt_total += runt_count
         extra_worst = max(extra_worst, extra)
         unheld += held is False
@@ -572,8 +541,7 @@ def enable(folder):
             raise MeasureError(f"{count} points landed in {phase}, at least {MIN_LANDINGS} needed")
     return [("points_tup", float(landings["tup"])), ("points_ramp", float(landings["ramp"])),
             ("points_high", float(landings["high"])), ("runts", float(runt_total)), ("extra_ticks", float(extra_worst)),
-            ("unheld", float(unheld)), ("restart_periods", restart_worst), ("misses", float(misses)),
-            ("stepped_edges", float(stepped))]
+            ("unheld", float(unheld)), ("restart_periods", restart_worst), ("misses", float(misses))]
 
 
 BENCHES = {"isrc": isrc, "comparator": comparator, "tolerance": tolerance, "enable": enable,
@@ -581,27 +549,7 @@ BENCHES = {"isrc": isrc, "comparator": comparator, "tolerance": tolerance, "enab
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m fossa.own {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = arguments[0]
-
-    # Print nothing on stdout until every figure is known and finite, so a
-    # failed run never leaves a partial set of figures behind.
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        progress(bench, f"run folder {folder}, corner {os.environ.get('SIGNOFF_CORNER', '?')}")
-        figures = BENCHES[bench](folder)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except MeasureError as error:
-        progress(bench, f"error: {error}")
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(BENCHES, arguments, "fossa.own")
 
 
 if __name__ == "__main__":

@@ -346,9 +346,10 @@ BENCHES = {"osc": osc, "supply": supply_sweep, "startup": startup, "leak": leak,
            "jitter": jitter}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m fossa.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def run(benches, arguments, module):
+    """Run one post of BENCHES on the signoff run folder and print its figures."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     bench = arguments[0]
 
@@ -358,7 +359,7 @@ def main(arguments):
         folder = Path(environment("SIGNOFF_DIR"))
         progress(bench, f"run folder {folder}, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
                         f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
-        figures = BENCHES[bench](folder)
+        figures = benches[bench](folder)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
@@ -369,6 +370,10 @@ def main(arguments):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return run(BENCHES, arguments, "fossa.post")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
+from fossa.post import environment, progress, run, supply
 
 MIN_PERIODS = 3
 
@@ -24,26 +25,6 @@ EDGE_SAMPLES = 3
 RECORD_RESOLUTION = 1e-6
 
 
-def progress(bench, message):
-    print(f"{bench}: {message}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
-    return value
-
-
-def supply():
-    text = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise MeasureError(f"SIGNOFF_VDD must be positive, not {text!r}")
-    return vdd
 
 
 def read_config(path, required):
@@ -331,28 +312,7 @@ BENCHES = {"ramps": ramps, "dip": dip, "charge": charge}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m fossa.power {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = arguments[0]
-
-    # Print nothing on stdout until every figure is known and finite, so a
-    # failed run never leaves a partial set of figures behind.
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        progress(bench, f"run folder {folder}, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-                        f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
-        figures = BENCHES[bench](folder)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except MeasureError as error:
-        progress(bench, f"error: {error}")
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(BENCHES, arguments, "fossa.power")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,9 @@ xdipoff1 dipmid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1
 
 * slew sense
 xrisecap vdd rise vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 pF from vdd, 50 pA per 100 V/s of supply slew
-xrisediode rise rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes the slew current
-xrisecopy alive rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to xrisediode
+xrisediode rise rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes the slew current, a unit of the copies
+xrisecopy0 alive rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies against the two xalive units
+xrisecopy1 alive rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies against the two xalive units
 
 * comparator replica
 xalive0 alive bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two reference units, a thirty-second of the comparator pull-up

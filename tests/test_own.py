@@ -265,8 +265,8 @@ def test_trim_counts_a_runt(corner):
     assert figures(own.trim(CASES / "trim_runt"))["runts"] == 1
 
 
-def test_trim_counts_unresolved_edges(tmp_path, corner):
-    # every edge of code 2 taken in one step, twelve edges after the supply ramp
+def test_trim_fails_on_an_unresolved_edge(tmp_path, corner):
+    # every edge of code 2 taken in one step
     folder = copy_case(tmp_path, "trim")
     period = CASE.TRIM_PERIODS[2]
     points = [(0.0, 0.0)]
@@ -275,10 +275,8 @@ def test_trim_counts_unresolved_edges(tmp_path, corner):
                    (rise + width - CASE.EDGE / 2, level), (rise + width + CASE.EDGE / 2, 0.0)]
     record = CASE.sample({"v(tck)": points}, 0.05 + 6 * period, period / 20)
     (folder / "trim_2.dat").write_text(CASE.wrdata_text(record))
-    result = figures(own.trim(folder))
-    assert result["stepped_edges"] == 12
-    assert result["freq_code2_hz"] == pytest.approx(1.0 / period, rel=1e-6)
-    assert figures(own.trim(CASES / "trim"))["stepped_edges"] == 0
+    with pytest.raises(MeasureError, match="not resolved"):
+        own.trim(folder)
 
 
 def test_trim_fails_on_a_missing_code(tmp_path, corner):

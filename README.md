@@ -3,101 +3,145 @@
 fossa-tick is an always-on wake-up timer for SKY130. It is a relaxation
 oscillator near 10 Hz that runs on a fraction of a nanowatt at 1.8 V, with an
 enable pin, three capacitor-trim pins and one full-swing clock output, tck,
-that drives a sky130_fd_sc_hd__buf_2 input. A picoamp current from a DLS
-(dynamic leakage suppression) current cell in super-cutoff charges a MIM ramp
-capacitor. When the ramp reaches the upper threshold of a DLS Schmitt
-comparator, an output restorer snaps tck high, and tck empties the ramp through
-the reset switch. The comparator then returns, and tck falls.
+that drives a sky130_fd_sc_hd__buf_2 input.
+
+A stacked DLS (dynamic leakage suppression) current cell sets the timer's
+current. Four native nfets have their gates on vss and their sources on a
+stack of foot diodes, so they sit in super-cutoff at a Vgs of about -0.16 V
+that the stack itself sets. A pfet mirror copies a quarter of that picoamp
+current into a MIM ramp capacitor. The comparator's two thresholds are set by
+copies of the same current against a two-nfet input stack, so VH (about
+0.3 V) moves little with process and not at all with VDD. When the ramp
+reaches VH, the comparator regenerates, an output restorer snaps tck high,
+and tck empties the ramp through the reset switch. busy then returns and tck
+falls. A power-up hold keeps tck low and the ramp empty from t = 0 until the
+comparator is alive, on slow supply ramps and on a supply dip.
 
 ```
                  vdd
                   |
-            +-----------+
-            | dls_isrc  |---------+ ramp
-            +-----------+         |
-                                  +------->+-------------+  cmp  +----------+
-   trim0..2 --------> ramp_bank --+        | dls_schmitt |------>| restorer |---+---> tck
-                                  |        +-------------+       +----------+   |
-                                  |                                              |
-                       en ----> reset_sw <------------------- tck ---------------+
-                                  |
-                                 vss
+            +-----------+  bias, nbias
+            | dls_isrc  |-------------------+-----------------+
+            +-----------+                   |                 |
+                  | ramp                    v                 v
+   trim0..2 -> ramp_bank --+--> dls_schmitt --busy--> restorer --+--> tck
+                           |                            ^ hold   |
+                           |          power_hold -------+        |
+                           |              | hold                 |
+                 en --> reset_sw <--------+-------- tck ---------+
+                           |
+                          vss
 ```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.4 to 1.95 V |
+| vss | ground | substrate and return |
+| en | input | CMOS level. Low holds the ramp in reset and tck low. A tck pulse in flight completes |
+| trim0, trim1, trim2 | input | static CMOS levels, binary weights 1, 2, 4 on C = Cu (6 + code) |
+| tck | output | full-swing clock into one sky130_fd_sc_hd__buf_2 input |
+
+`.subckt fossa_tick vdd vss en trim0 trim1 trim2 tck` (ip/fossa_tick.sp) is
+the drawn core, fossa_core, with its top-level wire loads.
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been extracted
-yet) and was made by `signoff run signoff/fossa_tick.toml` with the benches
-osc, supply, startup, leak, spread and jitter. They run in ngspice 45 with the
-kit's models and the `[spice] options` of signoff/fossa_tick.toml, at trim
-code 4 (trim2 high), with tck loaded by a sky130_fd_sc_hd__buf_2 on its own
+The extracted column comes from `signoff run signoff/fossa_tick.toml`, which
+simulates every leaf from its extracted layout and the core's top-level wiring
+from its extracted capacitance. The schematic column comes from
+`signoff sim signoff/fossa_tick.toml BENCH --schematic`. Both use ngspice 45
+with the kit's models and the `[spice] options` of the configuration, trim
+code 4 (trim2 high), and tck loaded by a sky130_fd_sc_hd__buf_2 on its own
 supply. Rows that are not met yet stand in signoff/pending.
 
-| Figure | Limit | Value | Corner | Run |
+| Figure | Limit | Schematic | Extracted leaves | Corner |
 |---|---|---|---|---|
-| Frequency | 5 to 20 Hz | 9.604 Hz | tt, 1.8 V, 27 C | osc, schematic |
-| Frequency at every corner | 0.2 to 2000 Hz | 0.1285 Hz (not met) | ss, 1.4 V, 0 C | osc, schematic |
-| | | 1041.8 Hz | ff, 1.95 V, 70 C | osc, schematic |
-| Average power, buffer apart | at most 10 nW | 0.301 nW | tt | osc, schematic |
-| tck swing | at least 95 % | 100 % | tt, ss, ff | osc, schematic |
-| tck 10 to 90 % rise | at most 50 ns | 0.435 ns, 0.296 ns | tt, ff | osc, schematic |
-| | | 1502.6 ns (not met, one edge taken in one step) | ss | osc, schematic |
-| tck 90 to 10 % fall | at most 50 ns | 0.139 ns, 0.349 ns, 0.118 ns | tt, ss, ff | osc, schematic |
-| Frequency change, 1.4 to 1.95 V | within 15 % | 17.79 % (not met) | tt, 27 C | supply, schematic |
-| Start-up after a 1 ms supply ramp | within 2 periods | 0.17 to 0.93 periods | tt, ff and ss 1.4 V, 0 and 70 C | startup, schematic |
-| | | no figure, stalls after one edge (not met) | ss, 1.95 V, 0 and 70 C | startup, schematic |
-| Runts from t = 0 | none | 1 at each of three points (not met) | tt 70 C 1.4 V, ff 70 C 1.4 and 1.95 V | startup, schematic |
-| Reset switch leakage | at most 10 % of the charging current | 0.140 % (2.02 pA) | ff, 1.95 V, 70 C | leak, schematic |
-| Mismatch, sigma over mean, 50 samples | at most 15 % | 10.7 % | tt | spread, schematic |
-| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.023 % | tt | jitter, schematic |
+| Frequency | 5 to 20 Hz | 9.224 Hz | 8.387 Hz | tt, 1.8 V, 27 C |
+| Frequency at every corner | 0.2 to 2000 Hz | 0.8425 Hz, 133.8 Hz | 0.7764 Hz, 120.6 Hz | ss, ff |
+| Average power, buffer apart | at most 10 nW | 0.177 nW (19 pJ a cycle) | 0.437 nW (52 pJ a cycle) | tt |
+| tck swing | at least 95 % | 100 % | 100 % | tt, ss, ff |
+| tck 10 to 90 % rise | at most 50 ns | 0.36, 0.93, 0.28 ns | 0.69, 1.92, 0.53 ns | tt, ss, ff |
+| tck 90 to 10 % fall | at most 50 ns | 0.09, 0.44, 0.07 ns | 0.50, 5.78, 0.25 ns | tt, ss, ff |
+| Frequency change, 1.4 to 1.95 V | within 15 %, stretch 5 % | 1.37 % | 0.95 % | tt, 27 C |
+| Start-up after a 1 ms supply ramp | within 2 periods | 1.17 to 1.26 periods | 1.18 to 1.29 periods | 12 points: tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C |
+| Steady frequency after start-up | 0.2 to 2000 Hz | 0.8425 to 133.8 Hz | 0.7764 to 120.6 Hz | the same 12 points |
+| Runts from t = 0 | none | 0 | 0 | the same 12 points |
+| Reset switch leakage | at most 10 % of the charging current | 4.21 % | 4.21 % | ff, 1.95 V, 70 C |
+| Mismatch, sigma over mean, 50 samples | at most 15 % | 6.22 % | 4.63 % | tt |
+| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.041 % | 0.041 % | tt |
+| Model against transistors | within 10 % | not built | not built | tt, ss, ff |
+
+The extracted column simulates every leaf from its extracted layout and the
+core's top-level wiring as the lumped capacitances in ip/fossa_tick.sp, which
+fossa.routing takes from the core's extraction. signoff reports the
+whole-timer rows "met on the schematic", because the level above the leaves
+is that netlist. The core extracted as a whole, leaves and wiring together,
+runs at 8.357 Hz at tt, 0.7749 Hz at ss and 119.8 Hz at ff in
+`signoff run signoff/fossa_core.toml`, within 0.4 % of the extracted column.
+The reset leakage, mismatch and jitter benches instantiate the leaves
+directly, so their extracted figures are judged on the layouts alone.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic
-noise analysis. The restorer block run, driven by a dls_schmitt instance,
-gives 0.40 ns rise and 0.13 ns fall at tt and 3.78 ns and 0.34 ns at ss
-(`make blocks`, schematic).
+noise analysis. The drawn core as a whole (DRC, LVS and the extracted core
+running free) is checked by `signoff run signoff/fossa_core.toml`, and each
+drawn leaf by its own configuration in signoff/.
+
+![The drawn core](doc/core.png)
+
+The core is drawn by layout/draw.py, about 87 um by 128 um inside its grounded
+substrate guard. The ramp bank is the 4 x 4 MIM array at the lower left, with
+its 4-unit and 2-unit groups common-centroid and three dummies. The current
+cell's mirror, native and foot stacks carry end dummies. The ramp runs on
+metal 3 and 4.
 
 ## Set-up
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, and
-the `signoff` command, which is the project's sign-off tool. Then:
+You need ngspice, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`,
+Python 3 with NumPy, gdstk and matplotlib, and the `signoff` command, which is
+the project's sign-off tool. Then:
 
 ```
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy gdstk matplotlib
 make test
 ```
 
-`make test` runs the pytest tests and then `signoff run` on every
-configuration in signoff/. The last line of `signoff run` is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that rows of the pending list
-in signoff/pending still fail, and each of them is printed with its reason.
+`make test` runs the pytest tests, draws the core into build/gds and then runs
+`signoff run` on every configuration in signoff/. The last line of each
+`signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that rows of the pending list in signoff/pending still fail, and each of
+them is printed with its reason.
 
-fossa-tick has no synthesised logic. The enable latch and the trim switches
-are transistor circuits, so the specification's logic flow and its logic fault
-do not apply.
+fossa-tick has no synthesised logic. The enable latch, the power-up hold and
+the trim switches are transistor circuits, so the specification's logic flow
+and its logic fault do not apply.
 
 ## Targets
 
 | Target | What it does |
 |---|---|
 | `make sim` | the timer at typical: frequency, power and edges |
-| `make tables` | device leakage and delay tables at the three corners, under build/tables |
-| `make sizing` | the block sizes that the tables give, with the figures behind them |
+| `make gds` | draws every leaf and the core into build/gds |
+| `make routing` | the core's top-level wire loads from its extraction, for ip/fossa_tick.sp |
+| `make tables` | cell and device tables at 29 process, supply and temperature points |
+| `make sizing` | the span of each candidate current cell, every switching ratio and the size rules |
 | `make test` | pytest, then `signoff run` on every configuration |
-| `make blocks` | restorer charge per edge at every corner, and the dls_isrc sweep at 1.4, 1.8 and 1.95 V |
-| `make tolerance` | frequency with gmin, abstol and chgtol each cut by 10, at tt and ss, codes 0 and 7 |
-| `make enable` | en falling and rising at 11 points of a cycle, at tt and ss, 0 C |
-| `make ramps` | start-up from 10 us and 10 ms supply ramps |
+| `make own` | the project's own rows through benches/own.toml (block runs, tolerance, enable, ramps, dip, trim) |
 
-The last four are the project's own rows and run outside CI. Their results are
-in doc/design_review.rst.
+Set `OWN_CORNERS=tt,ss,...` to run the own rows at chosen corners of
+benches/own.toml, which also defines the crossings (ss at 1.95 V and 70 C, ff
+at 1.4 V and 70 C, sf, fs, and the MIM corner opposite to the transistors).
+Their results are in doc/design_review.rst and doc/failures.md.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written subcircuit a file, with the reason for each size beside the device |
-| benches/ | plain ngspice decks |
-| fossa/ | measurement, post scripts, device tables, sizing and the own runs |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| doc/ | design review and design failures |
+| layout/ | draw.py, the gdstk script that draws the core, and plot.py for its picture |
+| benches/ | plain ngspice decks, and own.toml for the own rows and crossings |
+| fossa/ | measurement, post scripts, tables, sizing and the core's routing loads |
+| signoff/ | the locked limits, fossa_tick.toml (kind models), one configuration of kind analog for each drawn leaf and fossa_core.toml for the core, pending |
+| tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review, design failures and the layout picture |

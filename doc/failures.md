@@ -71,7 +71,7 @@ ran without complaint and gave 0.162 % cycle jitter. The bench now sets
 nodesets at the resting state and the post script refuses a run whose log
 shows failed source stepping. The figure is 0.023 % at tt.
 
-## Supply sensitivity (open)
+## Supply sensitivity
 
 The comparator window grows with VDD (VH from 1.25 V at 1.4 V to 1.83 V at
 1.95 V) faster than the charging current, which rises only about 16 % from
@@ -81,13 +81,21 @@ short of the 1.8 V value at tt. The next step is a steeper current stack
 share or a window that tracks less, so that the period integral is
 stationary in VDD.
 
-## Slow corner frequency (open)
+Closed in the second cut: the comparator's window no longer grows with VDD
+and the current cell's output is flat in VDD, so the supply bench gives 1.20 %
+at tt on the schematic.
+
+## Slow corner frequency
 
 At ss, 1.4 V, 0 C the charging current is about 0.27 pA and the frequency
 0.129 Hz, under the 0.2 Hz floor. The current cell needs more current at ss
 without raising the ff frequency over 2000 Hz (1044 Hz now).
 
-## Stall at ss, 1.95 V (open)
+Closed in the second cut: the native super-cutoff cell gives a = 11.1 and
+b = 14.7 (sizing span table), and the timer runs at 0.84 Hz at ss and 133 Hz
+at ff on the schematic.
+
+## Stall at ss, 1.95 V
 
 At ss with 1.95 V the second comparator stage stops working as an inverter.
 At 70 C the start-up bench sees one tck edge, and then tck stays high for the
@@ -99,7 +107,11 @@ the attempts below): busy falls to 0.10 V at the crossing and cmp stays at
 0.3 mV, because the header, gated by cmp, is as deep in super-cutoff. The
 second stage needs weaker self-gating, or a non-DLS stage driven by busy.
 
-## Power-up pulses at 70 C (open)
+Closed in the second cut: the comparator was rebuilt with both stages
+starved by copies of the cell's current, every switching ratio is at least
+10.7, and the start-up bench at ss, 1.95 V gives 0 runts at 0 and 70 C.
+
+## Power-up pulses at 70 C
 
 At 70 C and 1.4 V (tt and ff) and at ff, 1.95 V, 70 C, tck follows VDD up to
 about 0.4 to 0.6 V during the 1 ms supply ramp, which counts as a runt because
@@ -133,6 +145,9 @@ ramp, so a timer that starts as soon as it can will tick while VDD is still
 low. A fix needs the first tick held back until VDD has settled, which a
 level detector cannot do across 1.4 to 1.95 V.
 
+Closed in the second cut by the power-up hold (see the entries on the hold
+below): 0 runts at all 12 start-up points on the extracted leaves.
+
 ## Restorer double edge from large steps
 
 With a maximum step of 1/25000 of the run, the start-up run at tt, 0 C,
@@ -145,13 +160,17 @@ pulses and method = gear does not. The osc, supply and start-up benches now limi
 of the run. trtol = 1 was not adopted, because the osc run at ss then stops
 with a timestep too small at 7.7 s.
 
-## One edge taken in a single step at ss (open)
+## One edge taken in a single step at ss
 
 Even at the fine step, one rising edge of 12 in the osc run at ss is taken in
 a single 1.9 us step, so the bench prints 1502.6 ns for edge_rise. The other
 11 edges of that run measure 3.92 ns, and the restorer block run gives
 3.78 ns. With method = gear, a run of the design with the arming latch of
 attempt 2 above still took one edge in a single step (82.7 us).
+
+Closed in the second cut: the osc post refuses any edge with fewer than 5
+samples inside its 10 to 90 % band and the deck reruns with a smaller step
+cap (see the bench entries below).
 
 ## Trim switch pfets leaked more than the charging current
 
@@ -207,3 +226,245 @@ In a table deck that held every candidate cell and the comparator together,
 the operating point at the start of the input sweep left cmp half way up, and
 the sweep read VH = 0.227 V at ff, 1.4 V, 0 C instead of 0.28 V. The tables
 now sweep the comparator in a deck of its own with the cell and the bank.
+
+## Second cut: power-up hold and restorer
+
+### Power-up hold released on a timer
+
+The first power-up hold inverted a replica node that a copy of the bias
+current charged against a 140 fF gate. It released a fixed charge after bias
+came down, whatever the supply was doing, so a slow supply ramp at ff, 70 C
+could release it half way up, and it had no way to see a dip. The hold now
+pulls its replica node (alive) low with a copy of the slew current of a
+0.5 pF gate capacitor from vdd, and with a dip sense that compares vdd against
+a stored copy of it (mem). It releases when the slew current has decayed
+below the replica's copy of the reference, which scales with the period, and
+a keeper then latches the release.
+
+### Dip sense lost its memory through the well
+
+With the fill diode and the dip sense in the vdd well, mem followed vdd down
+through the drain junction during a dip to 0.4 V. The dip sense conducted for
+about 5 us at ff, 70 C, and hold was not driven during the rest of the dip.
+Both devices now sit in a well tied to mem, and the dip node is discharged by
+two L = 16 nfets in series, so mem stays within 0.5 V of its level for the
+whole 100 us.
+
+### Hold lagged the supply below 0.6 V
+
+With a standard pfet driving hold, hold followed vdd only from about 0.3 V up
+at tt and ff. During a 10 ms ramp at ff, 70 C to 1.4 V and during a 1 ms ramp
+at tt to 1.4 V, the restorer drove tck to 0.23 V and 0.50 V before the
+comparator was alive, a runt by the project's rule. The output pfet is now a
+pfet_01v8_lvt (W = 0.42, L = 4), and the output nfet (W = 1, L = 8) gives
+alive 60 fF of gate to vss, so that a fast vdd does not couple alive up
+through the pfet's gate. Two reference units now lift alive, so the larger
+node still releases within half a period. The restorer's output nfet went
+back to W = 1 and its clamp to W = 2, because below the thresholds tck sits
+at the ratio of the output devices. At ss, 0 C every node is still a ratio
+below about 0.6 V. tck reaches 0.079 V during a 1 ms ramp and 0.128 V during a
+10 us ramp, against 0.14 V, the 10 % of the runt rule.
+
+### Restorer crowbar in the second stage
+
+The rising tck edge cost 8.07 pC at tt and the falling edge 2.54 pC, measured
+on the restorer's own supply. Most of it was not the sag of s1 during the high
+time (0.47 pC) but the hysteresis pair of the second stage. At L = 1 it
+conducts from the rail through the stage's input devices while s1 crawls up
+at the few nanoamps of the starved front into about 17 fF. The pair is now
+L = 2, the stage's input devices L = 0.5, which cuts the load on s1 to about
+6 fF, and the output devices are W = 0.84 and 0.42. The charge bench gives
+4.07 pC and 2.62 pC at tt, and 18.9 pJ per cycle for the whole timer.
+
+### Restorer front at ss and sf (open)
+
+The front's header is a pfet_01v8_lvt at Vgs = 0 and its footer a native nfet
+at Vgs = 0. From tt to ss, 1.4 V, 0 C the header falls about 140 times and the
+footer 7.6 times, so at ss the header (60 pA) is far weaker than the footer
+(380 pA). The node above the input pfets collapses to 0.65 V, s1 swings only
+from about 0.4 to 0.75 V, and the second stage snaps late. The falling tck
+edge at ss takes 27.3 ns in the charge bench against the 20 ns target
+(within the specification's 50 ns). At sf the same imbalance lets s1 crawl
+for tens of microseconds through the second stage, and a rising edge costs
+162 pC. Three changes were tried on the restorer alone, driven
+by the busy waveform recorded at tt and ss:
+
+- a pfet_01v8_lvt footer matched to the header, in its own well: the front
+  never completed its falling trip at ss, because the feedback nfet then feeds
+  more current into the pull-down stack than the footer sinks;
+- no header and no nfet feedback in the front: 17.7 pC per falling edge at tt;
+- a second stage whose extra width is switched by tck instead of the
+  hysteresis pair: 0.44 and 0.86 pC at tt, but 230 ns and 128 ns edges at ss.
+
+A header biased from the current cell would track the footer's spread. It
+needs bias as a restorer port.
+
+### Charge pulses too large for the integrator
+
+The first charge bench drove 0.2 ns pulses of up to 3.8 pC into the hold's
+nodes, and the run stopped with a timestep too small. The pulses are now 1 ns
+long, stop at 0.4 pC, above both flip charges, and stop once hold has flipped.
+
+### Edges taken in one step by the trapezoidal rule
+
+The first charge runs at tt, ss, sf, fs and ss with the low cap corner took a
+rising tck edge inside a single step, and the post refused them. The charge
+bench now integrates with Gear, as the osc bench does, and every edge then
+has at least three samples between 10 and 90 %.
+
+## Second cut: own benches
+
+These runs are schematic, `signoff sim benches/own.toml BENCH --corner X`, on
+the netlists before the en latch and the restorer's buffer pair were changed.
+
+### Circuit
+
+| seen | cause | fix |
+|---|---|---|
+| enable at ss (1.4 V, 0 C): with en low, tck keeps ticking (3 pulses at the point 10 % into tup, 2 at 10 % into the pulse), and at three more points the ramp charges once more after the pending pulse. 5 of 10 points miss. No runt, and every point restarts within 1 period. tt, ss_hot_high and the other corners pass. | The ens latch does not clear while en is low and tck is high. At ss, xclra and xclrb (two pfet_01v8 0.42/0.5 in series) lift ensb only to 0.18 V against the keeper xkeepn (nfet_01v8 0.42/4, gate on ens), well under the threshold of the ens inverter. Where the latch clears at all, it clears late, at the next crossing, and the ramp is dumped before tck rises. | The clear pair is now W = 1, L = 0.15 and the keeper L = 8. The enable bench at ss then gives 0 runts, every point held, restart in 1.0 period. |
+| trim steps uneven at every corner: 19.9 % from code 0 to 1, 6.4 % from code 3 to 4 (tt). | Each enabled trim switch (nfet_01v8 0.42/8, gate at VDD) adds its channel-to-gate capacitance, about 33 fF, to the ramp. Measured on the bank alone at tt: C(0..7) = 601, 734, 834, 966, 1034, 1166, 1266, 1399 fF, so bit 0 adds 1.33 units, bit 1 2.33 and bit 2 4.33. Still monotonic. | Left as it is, because a shorter switch leaks more into the ramp at ff. The steps are monotonic at every corner, and the datasheet will give each code's measured step. |
+| isrc at ss and ss_cap_low (1.4 V corner, 0 C): the ramp-only frequency is 5.04 % higher at 1.95 V than at 1.8 V, against 1.3 % or less at tt and the fast corners. | The output current of the cell rises faster with VDD at ss, 0 C. | None needed for the locked rows (the supply row is at tt). Kept as a stretch row, isrc_supply, at every corner. |
+
+### Benches
+
+| seen | cause | fix |
+|---|---|---|
+| comparator at ss: busy_switches = 0 although busy and cmp switch. | The triangle started at 10 ms, while busy comes up from power-up only after about 60 ms at ss, so the window opened with busy at 0.55 V. | The triangle starts at 0.2 s. |
+| enable: en in the point records rose again at 0.40 s. | The altered PWL vector had 10 entries, so its time and value pairs were shifted by one. | 12 entries: six time and value pairs. |
+| enable: ngspice error "upper limit 9585 should be 9584". | A vector named tck replaced the node vector v(tck), which was one sample longer. | The edge search uses other vector names. |
+| enable at ss: the en edges would land up to 5 us off at t = 3.7 s, against a 437 us tup. | meas results and `$&` substitution keep 6 to 7 digits. | Edges are found by interpolation in vector arithmetic, and the en PWL is given to `alter` as a vector. |
+| enable at ss: every point failed "en fell in ramp, not in tup". The point runs reached the cycle 4 ms after the reference. | Altering a PWL source changes ngspice's time stepping, and the reset leaves the ramp at a level that differs by about 1 mV between the two step sequences (0.28 mV against -0.70 mV after the first pulse). Three plain runs in a row agree to 17 digits, and so do runs with any altered en. | en is altered before the reference run too, with both edges after the end of the run. |
+| tolerance: "vector base is not available". | `if $setting eq gmin` compares vectors, not strings. | `strcmp`. |
+| comparator: "time does not increase" in the record. | 12 digits repeat a time near 2.4 s when the step falls to femtoseconds at an edge. | 17 digits in every deck. |
+
+## Second cut: CI benches
+
+Each entry gives what was seen, its cause and the fix. Runs are schematic runs
+through `signoff sim` in ngspice 45 with the `[spice] options` of
+signoff/fossa_tick.toml, unless an entry says otherwise.
+
+### Old port lists
+
+benches/sweeps.inc and benches/leak.sp still used the first cut's ports
+(dls_isrc with three, dls_schmitt with five, reset_sw without hold, the
+restorer fed from cmp). The current cell, the comparator and the restorer now
+share the cell's bias and nbias, the restorer takes busy, and the reset switch
+takes hold. The sweeps give the comparator the bias of the current cell under
+test, the ramp-node loads get their own cell, and hold is tied low.
+
+### Sweep levels left from the old window
+
+The sweeps drove the comparator and the current cell up to VDD and the bank
+node from 0.2 to 1.4 V. VH is now 0.3 V, and the nfet-only trim switches stop
+conducting well below 1.4 V. The input and ramp sweeps now run from 0 to
+0.6 V in 200 ms, and the leak bench steps the ramp from 0 to 0.6 V.
+
+### Spread estimate against the timer
+
+With the bank node stepped from 0.02 to 0.42 V, the step crossed VH and the
+comparator on the node switched inside the measuring window: Cramp read
+1.126 pF at ff, where the cap low corner gives 0.94 pF, and the estimate read
+117.7 Hz against 133.5 Hz from osc. The step now stays below VL (0.02 to
+0.22 V). The period integral used the current cell alone, while the real ramp
+node also loses 0.06 pA at tt to its other loads (1.7 % of the charging
+current, from the timer's own ramp slope); the node's loads are now held at
+0 to 0.6 V in 0.1 V steps and their current is added to the cell's. The
+comparator input now rises at 3 V/s, near the real ramp's 2.8 V/s at tt,
+not 6 V/s. The estimate is then 9.42 Hz at tt against 9.18 Hz from osc
+(+2.7 %). The rest is left out by design: the ramp restarts from -3.9 mV, where
+rst's falling edge leaves it (1.3 %), the tck pulse (0.24 ms) and the
+overshoot past VH (0.12 ms), and 1 % in the ramp itself that was not traced.
+At ss the estimate is 2.7 % low and at ff 3.4 % high, because the real ramp
+there rises at 0.23 and 44 V/s against the sweep's 3 V/s.
+
+### A tck edge taken in one step
+
+With the trapezoidal rule and the step capped at 100 us, one rising edge at tt
+was taken in a single 20 ns step (0 samples between 10 and 90 %, printed as
+15.7 ns), and the power read 0.284 nW against 0.305 nW for the same circuit
+with Gear. Gear then stepped across two of six rising edges at ss, 0 C, 1.95 V
+in steps of about 2 us. Truncation error control cannot catch such a step: its
+tolerance scales with the capacitor current of the step itself, so a full
+swing in one step passes whenever the solver converges on it. Neither a smaller
+step cap (0.4 ms gave five such edges), trtol = 1 (timestep too small) nor
+itl4 (no effect in this build) cured it. The fix has three parts:
+measure.check_resolved fails any edge with fewer than 5 samples inside its
+10-90 % band, and osc reports edges only through it; the osc deck counts the
+samples of every edge after the settling pulse as it ends, and reruns with the
+step capped at 0.35 ms and then 0.25 ms when one falls short; the start-up and
+supply benches, which only time tck, use measure.check_timing instead, which
+fails when a half-VDD crossing lies in a step longer than 1e-4 of the period.
+Gear stays, because it gave the same power (0.3053 to 0.3055 nW) and frequency
+(within 1e-4) from 20 us to 2 ms step caps at tt.
+
+### Timestep too small at the reset
+
+With the step capped at 20 ms at tt, and at 6.8 ms at tt, 0 C, 1.95 V, ngspice
+stopped with "timestep too small" right after tck rose. The smallest step that
+ngspice allows is 1e-11 of the cap, and the reset needs steps of 4e-14 s at
+that moment. The cap is now 0.5 ms (smallest step 5e-15 s) in every whole-
+circuit bench. The frequency at ff moved less than 1e-4 between 5 us and
+0.5 ms caps.
+
+### Runs lengthened in a loop
+
+The first cut reran each transient with a five times longer stop time until
+enough edges had passed, each time with steps of 1e-5 of the run, so most
+steps went into the slow ramp and the last run repeated all earlier ones. The
+whole-circuit benches now run once, up to 40 s, and pause on every tck edge
+(`stop when`, `resume`) until six pulses (five in the supply bench) are
+complete. The osc run takes about 8 s at tt and 15 s at ss.
+
+### Settings written with six digits
+
+`echo "tstop = $&last"` writes six significant digits, so a record ending at
+3.5147240 s was refused as shorter than 3.51472 s. The decks now `print` the
+settings with numdgt = 15. Printed from the transient plot they came out as
+`const.settle`, because `let` had updated the vector of the constants plot, so
+the decks keep the settings there and switch to it before printing.
+
+### Vectors lost with their plot
+
+A first version timed the ramp in a short run and then freed it with
+`destroy all`, which also freed the vectors computed in that plot, and the
+next transient got a step of zero. Such values now pass through `set`
+variables; that run was then dropped altogether.
+
+### Record name lost in the supply loop
+
+`wrdata $name.dat` expands to an empty name in ngspice's control language, so
+the supply runs wrote nothing. The deck uses `{$name}.dat`.
+
+### Save lists and noise
+
+A `save` list restricts every later analysis, so a noise analysis after it
+has nothing to save and is not run. The jitter deck runs the ramp-node noise
+before its `save`, and deletes the list before the comparator noise.
+
+### Comparator noise referred at the wrong point
+
+The jitter post divided the noise on busy, taken 20 mV below VH where busy
+still sits at the rail, by busy's largest slew at the trip. With the new
+comparator that gave 2.6e-7 % of a period. The probe is now biased where busy
+has fallen to 80 % of VDD on the sweep, the noise is referred to the input
+through the sweep's gain at that point, and it turns into time through the
+ramp's slope at VH: 0.0012 % at tt.
+
+### Leak figure of either sign
+
+The leak post printed the worst current with its sign as pct. A negative
+figure would meet the limit by its sign alone. pct is now the magnitude, and
+signed_pct keeps the sign.
+
+### Stale generated case
+
+tests/cases/measure/jitter/jitter_cmp.dat differed from make_cases.py in the
+last digit of one frequency, from `10 ** arange(...)`. The frequencies are now
+rounded to 11 digits before they are written.
+
+### Direct ngspice runs disagreed with signoff
+
+Rerunning a copied deck with plain `ngspice -b` gave a 0.5 % longer period at
+ss than the same deck under `signoff sim`, because signoff's start-up file
+sets ngbehavior=hsa. Scratch reruns set SPICE_USERINIT_DIR to the spice folder
+of the signoff run they copy.
