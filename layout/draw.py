@@ -742,6 +742,7 @@ def power_hold(library):
         ("nfet_01v8", 0.42, 16.0, "vss", "vdd", "dipmid"),
         ("nfet_01v8", 0.42, 4.0, "vss", "rise", "rise"),
         ("nfet_01v8", 0.42, 4.0, "vss", "rise", "alive"),
+        ("nfet_01v8", 0.42, 4.0, "vss", "rise", "alive"),
         ("nfet_01v8", 0.42, 1.0, "vss", "dip", "alive"),
         ("nfet_01v8", 1.0, 8.0, "vss", "alive", "hold"),
     ]
