@@ -82,7 +82,7 @@ Runs named below:
      - The power-up hold keeps tck low and the ramp empty until the
        comparator is alive; runts counted from t = 0.
      - *Run*, CI startup at its 12 points: 0 runts, first full edge within
-       1.18 to 1.29 periods (extracted leaves).
+       1.27 to 1.41 periods (extracted leaves).
    * - 7
      - en falling during tup empties the ramp under a half-switched
        comparator.

@@ -65,7 +65,7 @@ supply. Rows that are not met yet stand in signoff/pending.
 | tck 10 to 90 % rise | at most 50 ns | 0.36, 0.93, 0.28 ns | 0.69, 1.92, 0.53 ns | tt, ss, ff |
 | tck 90 to 10 % fall | at most 50 ns | 0.09, 0.44, 0.07 ns | 0.50, 5.78, 0.25 ns | tt, ss, ff |
 | Frequency change, 1.4 to 1.95 V | within 15 %, stretch 5 % | 1.37 % | 0.95 % | tt, 27 C |
-| Start-up after a 1 ms supply ramp | within 2 periods | 1.17 to 1.26 periods | 1.18 to 1.29 periods | 12 points: tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C |
+| Start-up after a 1 ms supply ramp | within 2 periods | 1.24 to 1.39 periods | 1.27 to 1.41 periods | 12 points: tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C |
 | Steady frequency after start-up | 0.2 to 2000 Hz | 0.8425 to 133.8 Hz | 0.7764 to 120.6 Hz | the same 12 points |
 | Runts from t = 0 | none | 0 | 0 | the same 12 points |
 | Reset switch leakage | at most 10 % of the charging current | 4.21 % | 4.21 % | ff, 1.95 V, 70 C |
