@@ -18,7 +18,7 @@ xpark1 s1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * The feedback pair conducts from the rail while s1 crawls through this
 * stage, so it is kept long: at L = 1 it carried most of the 8 pC of a rising
 * edge at tt.
-xpa2 pm2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so s1 carries 6 fF and crosses this stage fast
+xpa2 pm2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so s1 carries about 6 fF and crosses this stage fast
 xpb2 s2 s1 pm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa2
 xpf2 vss s2 pm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis, L = 2 halves the crowbar and still snaps at ss
 xna2 s2 s1 nm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa2
