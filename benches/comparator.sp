@@ -99,9 +99,33 @@ let second_fall_icmp = i(vpcmp)
 print second_fall_isup second_fall_ibusy second_fall_icmp >> comparator.cfg
 destroy all
 
-* one slow triangle, started once the comparator is alive
-save v(in) v(busy) v(cmp) v(tck)
-tran 1m 8.4 0 1m
-wrdata comparator.dat v(in) v(busy) v(cmp) v(tck)
+* One slow triangle, started once the comparator is alive. Truncation
+* error control can let one step cross a whole tck edge, so a run with an
+* edge of fewer than five samples is run again with a smaller cap, and the
+* post fails any record in which one remains.
+let high = 0.9 * $supply
+let low = 0.1 * $supply
+set high = $&high
+set low = $&low
+foreach cap 0.1m 0.07m 0.05m
+  save v(in) v(busy) v(cmp) v(tck)
+  tran $cap 8.4 0 $cap
+  wrdata comparator.dat v(in) v(busy) v(cmp) v(tck)
+
+  * count the samples inside the tck edges after power-up, in a window of
+  * eight around each crossing of VDD/2
+  let count = length(time)
+  let inside = (v(tck) gt $low) * (v(tck) lt $high)
+  let swing = (v(tck)[0,count-2] lt $middle) * (v(tck)[1,count-1] ge $middle) + (v(tck)[0,count-2] ge $middle) * (v(tck)[1,count-1] lt $middle)
+  let around = inside[1,count-8] + inside[2,count-7] + inside[3,count-6] + inside[4,count-5] + inside[5,count-4] + inside[6,count-3] + inside[7,count-2] + inside[8,count-1]
+  let late = time[4,count-5] gt 0.1
+  let stepped = vecmax(swing[4,count-5] * late * (around lt 5))
+  set stepped = $&stepped
+  destroy all
+  if $stepped = 0
+    break
+  end
+  echo comparator: a tck edge was stepped across with the step capped at $cap s
+end
 .endc
 .end

@@ -59,7 +59,7 @@ alter @ven[pwl] = wave
 save v(tck)
 let pulses = 0
 stop when v(tck) > $high
-tran 0.5m 100 0 0.5m
+tran 0.2m 100 0 0.2m
 while pulses < 4
   let last = time[length(time) - 1]
   if last >= 100
@@ -100,7 +100,9 @@ destroy all
 * one sample and come back, which reads as a false second edge. A run with
 * an edge of fewer than five samples is run again with another cap, and the
 * post fails any record in which one remains.
-foreach cap 0.5m 0.35m 0.25m 0.17m
+* The cap also sets the smallest step, 1e-11 of it, and the reset needs
+* steps near 4e-15 s, so the caps start at 0.2 ms.
+foreach cap 0.2m 0.14m 0.1m 0.07m
   save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
   tran $cap $stop 0 $cap
 
@@ -193,7 +195,7 @@ while point < 10
   let wave[10] = rises[point] + 10n
   alter @ven[pwl] = wave
   let point = point + 1
-  foreach cap $refcap 0.3m 0.2m 0.14m
+  foreach cap $refcap 0.12m 0.085m 0.06m
     save v(tck) v(en) v(xdut.ramp) v(xdut.busy)
     tran $cap $stop 0 $cap
 

@@ -3,6 +3,10 @@
 * ramp window, about the comparator's VH at tt; --at vh= sets another
 .param vh=0.3
 
+* Integrate with Gear. The trapezoidal rule rings in the current of the
+* source that holds the output, by a factor of 2.7 from step to step at ss.
+.option method=gear
+
 * cell under test, its output held by a source
 vsup vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 vout out 0 dc 0

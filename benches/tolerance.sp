@@ -61,6 +61,8 @@ echo "cut_chgtol = $cut_chgtol" >> tolerance.cfg
 * which reads as a false second edge. A run with an edge of fewer than five
 * samples is run again with another cap, and the post fails any record in
 * which one remains.
+* The cap also sets the smallest step, 1e-11 of it, and the reset needs
+* steps under 4e-15 s when chgtol is cut by 10, so the caps start at 0.2 ms.
 foreach code 0 7
   set level = 0
   if $code = 7
@@ -88,7 +90,7 @@ foreach code 0 7
     end
     option gmin=$gmin abstol=$abstol chgtol=$chgtol
 
-    foreach cap 0.5m 0.35m 0.25m 0.17m
+    foreach cap 0.2m 0.14m 0.1m 0.07m
       destroy all
       save v(tck)
       let pulses = 0

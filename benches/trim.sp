@@ -46,6 +46,8 @@ set low = $&low
 * which reads as a false second edge. A run with an edge of fewer than five
 * samples is run again with another cap, and the post fails any record in
 * which one remains.
+* The cap also sets the smallest step, 1e-11 of it, and the reset needs
+* steps under 4e-15 s when chgtol is cut by 10, so the caps start at 0.2 ms.
 foreach code 0 1 2 3 4 5 6 7
   set level0 = 0
   set level1 = 0
@@ -63,7 +65,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter @vtrim1[pwl] = [ 0 0 1m $level1 ]
   alter @vtrim2[pwl] = [ 0 0 1m $level2 ]
 
-  foreach cap 0.5m 0.35m 0.25m 0.17m
+  foreach cap 0.2m 0.14m 0.1m 0.07m
     destroy all
     save v(tck)
     let pulses = 0

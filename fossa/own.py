@@ -34,8 +34,6 @@ MAX_EXTRA_TICKS = 1
 MIN_LANDINGS = 2
 
 
-
-
 def read_values(path, required):
     """Read `name = number` lines, as ngspice's echo and print write them."""
     try:

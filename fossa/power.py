@@ -27,6 +27,27 @@ RECORD_RESOLUTION = 1e-6
 
 
 
+def pulse_train(name):
+    """SPICE lines of the charge bench's pulse clock: pulse k, 1.25^k high, at k x 50 us.
+
+    Every corner is a breakpoint of the PWL, so the integrator cannot step
+    across a pulse. The bench moves the train in by its td.
+    """
+    points = ["0 0"]
+    for index in range(PULSE_COUNT):
+        start = index * PULSE_SPACING
+        height = f"{PULSE_GROWTH ** index:.6g}"
+        if index:
+            points.append(f"{start:.10g} 0")
+        points += [f"{start + 0.2e-9:.10g} {height}", f"{start + 1e-9:.10g} {height}",
+                   f"{start + 1.2e-9:.10g} 0"]
+    lines = [f"v{name} {name} 0 pwl("]
+    for first in range(0, len(points), 6):
+        lines.append("+ " + " ".join(points[first:first + 6]))
+    lines[-1] += ") td=1e3"
+    return lines
+
+
 def read_config(path, required):
     """Read `name = number` lines; every name in required must be there, and no other."""
     try:
@@ -204,16 +225,24 @@ def edge_charges(time, tck, current, vdd, after):
     return rise_charges, fall_charges
 
 
-def flip_charge(time, hold, node, vdd, pulses, sign):
-    """Largest pulse charge that leaves hold low, and the node capacitance from the first pulse.
+def flip_charge(time, hold, node, current, vdd, pulses, sign):
+    """Charge of the largest pulse that leaves hold low, and the node capacitance.
 
-    sign is -1 where the pulses pull charge out of the node, +1 where they push it in.
+    current is the recorded injection current, so each pulse is charged with
+    what it delivered. sign is -1 where the pulses pull charge out of the
+    node, +1 where they push it in.
     """
     waiting = hold[(time > pulses - PULSE_SPACING) & (time < pulses)]
     if len(waiting) == 0 or waiting.max() > 0.5 * vdd:
         raise MeasureError(f"hold is not released before the pulses at {pulses:g} s")
     if time[-1] < pulses + (PULSE_COUNT - 1) * PULSE_SPACING:
         raise MeasureError(f"pulse record ends at {time[-1]:g} s, before its last pulse")
+
+    # charge each pulse delivered
+    delivered = np.array([window_charge(time, -np.abs(current), start - 1e-9, start + 3e-9)
+                          for start in pulses + PULSE_SPACING * np.arange(PULSE_COUNT)])
+    if not delivered[0] > 0:
+        raise MeasureError(f"the first pulse at {pulses:g} s delivers no charge")
 
     # capacitance from the first pulse
     before = float(np.interp(pulses - 1e-9, time, node))
@@ -223,17 +252,24 @@ def flip_charge(time, hold, node, vdd, pulses, sign):
     step = sign * (float(after.max() if sign > 0 else after.min()) - before)
     if not step > 0:
         raise MeasureError(f"the first pulse moves its node by {step:g} V")
-    capacitance = PULSE_CHARGE / step
+    capacitance = delivered[0] / step
 
-    # first pulse that lifts hold
+    # The last pulse that moved the node before hold rose flipped it, however
+    # slowly hold follows; the one before it is the largest that held.
+    rising = time[(time > pulses) & (hold > 0.5 * vdd)]
+    if len(rising) == 0:
+        return float(delivered.max()), capacitance
+    fired = []
     for index in range(PULSE_COUNT):
         start = pulses + index * PULSE_SPACING
-        window = (time >= start) & (time < start + 0.9 * PULSE_SPACING)
-        if hold[window].max(initial=0.0) > 0.5 * vdd:
-            if index == 0:
-                return 0.0, capacitance
-            return PULSE_CHARGE * PULSE_GROWTH ** (index - 1), capacitance
-    return PULSE_CHARGE * PULSE_GROWTH ** (PULSE_COUNT - 1), capacitance
+        if start >= rising[0]:
+            break
+        moved = sign * (float(np.interp(start + 2e-9, time, node)) - float(np.interp(start - 1e-9, time, node)))
+        if moved > 0.2 * step:
+            fired.append(index)
+    if not fired or fired[-1] == 0:
+        return 0.0, capacitance
+    return float(delivered[fired[-1] - 1]), capacitance
 
 
 def coupled_charge(time, node, edges, capacitance):
@@ -286,12 +322,15 @@ def charge(folder):
         raise MeasureError(f"the supplies deliver {energy:g} J per cycle, check their signs")
 
     # stored charge of the hold
-    alive_wave = load("charge", folder / "alive.dat", ["time", "v(storehold)", "v(xstore.alive)"])
-    mem_wave = load("charge", folder / "mem.dat", ["time", "v(storehold)", "v(xstore.mem)"])
+    alive_wave = load("charge", folder / "alive.dat",
+                      ["time", "v(storehold)", "v(xstore.alive)", "@bpullalive[i]"])
+    mem_wave = load("charge", folder / "mem.dat", ["time", "v(storehold)", "v(xstore.mem)", "@bpushmem[i]"])
     alive_flip, alive_capacitance = flip_charge(
-        alive_wave["time"], alive_wave["v(storehold)"], alive_wave["v(xstore.alive)"], vdd, pulses, -1)
+        alive_wave["time"], alive_wave["v(storehold)"], alive_wave["v(xstore.alive)"],
+        alive_wave["@bpullalive[i]"], vdd, pulses, -1)
     mem_flip, mem_capacitance = flip_charge(
-        mem_wave["time"], mem_wave["v(storehold)"], mem_wave["v(xstore.mem)"], vdd, pulses, +1)
+        mem_wave["time"], mem_wave["v(storehold)"], mem_wave["v(xstore.mem)"], mem_wave["@bpushmem[i]"],
+        vdd, pulses, +1)
     tck_edges = np.sort(np.concatenate([
         measure.crossings(time, tck, 0.5 * vdd, "rise"), measure.crossings(time, tck, 0.5 * vdd, "fall")]))
     tck_edges = tck_edges[tck_edges > first - 1e-9]

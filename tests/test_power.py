@@ -127,7 +127,7 @@ def expected_energy(rises, falls):
     return CASE.CHARGE_VDD * (vres + static) / cycles
 
 
-@pytest.mark.parametrize("case", ["charge", "charge_order"])
+@pytest.mark.parametrize("case", ["charge", "charge_order", "charge_slow_hold"])
 def test_charge_known_answer(case):
     figures = passes("charge", case, CASE.CHARGE_VDD)
 
@@ -162,3 +162,14 @@ def test_charge_rejects_a_bad_record(case):
 def test_post_rejects_an_unknown_bench():
     code, figures = run_post("osc", CASES / "charge", CASE.CHARGE_VDD)
     assert code == 2 and not figures
+
+
+def test_charge_deck_carries_the_pulse_train():
+    sys.path.insert(0, str(ROOT))
+    from fossa import power
+
+    deck = (ROOT / "benches" / "charge.sp").read_text().splitlines()
+    for name in ("clockalive", "clockmem"):
+        lines = power.pulse_train(name)
+        start = deck.index(lines[0])
+        assert deck[start:start + len(lines)] == lines

@@ -167,33 +167,49 @@ def charge_record(rises=CHARGE_RISES, falls=CHARGE_FALLS, rise_times=CHARGE_RISE
             "v(xpower.mem)": piecewise(mem_corners, times)}
 
 
-def pulse_record(rest, capacitance, flip, direction, released=True):
-    """Hold and stored node under the charge pulses; hold rises at pulse flip."""
+def pulse_record(rest, capacitance, flip, direction, released=True, hold_delay=1e-6):
+    """Hold and stored node under the charge pulses.
+
+    Pulse flip flips the hold, which rises hold_delay later, and no pulse
+    follows it, as the bench pauses them once alive is low.
+    """
     end = PULSES_AT + PULSE_COUNT * PULSE_SPACING
     node_corners = [(0.0, rest)]
     hold_corners = [(0.0, 0.0 if released else CHARGE_VDD)]
+    current_corners = [(0.0, 0.0)]
     for index in range(PULSE_COUNT):
         start = PULSES_AT + index * PULSE_SPACING
-        step = PULSE_CHARGE * PULSE_GROWTH ** index / capacitance
-        node_corners += [(start, rest), (start + 1.2e-9, rest + direction * step), (start + 5e-6, rest)]
+        charge = PULSE_CHARGE * PULSE_GROWTH ** index
+        if released and index > flip:
+            continue
+        node_corners += [(start, rest), (start + 1.2e-9, rest + direction * charge / capacitance),
+                         (start + 5e-6, rest)]
+        current_corners += [(start, 0.0), (start + 0.2e-9, charge / 1e-9), (start + 1e-9, charge / 1e-9),
+                            (start + 1.2e-9, 0.0)]
         if index == flip and released:
-            hold_corners += [(start + 1e-6, 0.0), (start + 3e-6, CHARGE_VDD)]
+            hold_corners += [(start + hold_delay, 0.0), (start + hold_delay + 2e-6, CHARGE_VDD)]
     node_corners.append((end, rest))
     hold_corners.append((end, hold_corners[-1][1]))
+    current_corners.append((end, 0.0))
     times = merge([time for time, _ in node_corners], [time for time, _ in hold_corners],
+                  [time for time, _ in current_corners],
                   np.arange(0.0, end, 1e-3), [PULSES_AT - 25e-6],
                   PULSES_AT + np.arange(PULSE_COUNT) * PULSE_SPACING + 0.6e-9)
-    return times, piecewise(hold_corners, times), piecewise(node_corners, times)
+    return (times, piecewise(hold_corners, times), piecewise(node_corners, times),
+            piecewise(current_corners, times))
 
 
-def write_charge_case(folder, record=None, released=True, cut=False, mem=True):
+def write_charge_case(folder, record=None, released=True, cut=False, mem=True, hold_delay=1e-6):
     write_record(folder / "charge.dat", record or charge_record(), cut=cut)
     write_config(folder / "charge.cfg", {"pulses": PULSES_AT})
-    times, hold, alive = pulse_record(CHARGE_VDD, ALIVE_CAPACITANCE, ALIVE_FLIP, -1, released)
-    write_record(folder / "alive.dat", {"time": times, "v(storehold)": hold, "v(xstore.alive)": alive})
+    times, hold, alive, current = pulse_record(CHARGE_VDD, ALIVE_CAPACITANCE, ALIVE_FLIP, -1, released,
+                                               hold_delay)
+    write_record(folder / "alive.dat", {"time": times, "v(storehold)": hold, "v(xstore.alive)": alive,
+                                        "@bpullalive[i]": current})
     if mem:
-        times, hold, stored = pulse_record(1.75, MEM_CAPACITANCE, MEM_FLIP, +1, released)
-        write_record(folder / "mem.dat", {"time": times, "v(storehold)": hold, "v(xstore.mem)": stored})
+        times, hold, stored, current = pulse_record(1.75, MEM_CAPACITANCE, MEM_FLIP, +1, released)
+        write_record(folder / "mem.dat", {"time": times, "v(storehold)": hold, "v(xstore.mem)": stored,
+                                          "@bpushmem[i]": current})
 
 
 def write_cases(root):
@@ -221,6 +237,7 @@ def write_cases(root):
 
     # charge
     write_charge_case(root / "charge")
+    write_charge_case(root / "charge_slow_hold", hold_delay=120e-6)
     write_charge_case(root / "charge_order", charge_record(
         rises=[9e-12, 2e-12, 2.5e-12, 3e-12, 2e-12], falls=[1e-12, 1.1e-12, 1.2e-12, 1.5e-12, 7e-12],
         rise_times=[2e-9, 2e-9, 2e-9, 5e-9, 2e-9], fall_times=[3e-9, 3e-9, 3e-9, 4e-9, 3e-9]))

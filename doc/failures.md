@@ -468,3 +468,16 @@ Rerunning a copied deck with plain `ngspice -b` gave a 0.5 % longer period at
 ss than the same deck under `signoff sim`, because signoff's start-up file
 sets ngbehavior=hsa. Scratch reruns set SPICE_USERINIT_DIR to the spice folder
 of the signoff run they copy.
+
+### Own benches rerun
+
+With Gear in every own deck and the step cap lowered until every tck edge
+has at least five samples, the enable, trim, tolerance and comparator rows
+pass at all nine corners of benches/own.toml: tolerance moves at most
+0.063 %, enable gives 0 runts and restarts within 1.0 period, trim is
+monotonic, and the comparator's lowest switching ratio is 25.9. The earlier
+extra pulse in trim and the 1.44 % tolerance move came from edges taken in
+one step. The current cell's start-up row still misses at ff and ff_hot_low
+(0.55 and 0.65 ramp times against 0.5): the power-up hold's release couples
+into bias through the gates of its replica pull-ups, and the output current
+jumps 2.5 times for about 10 us.
