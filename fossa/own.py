@@ -1,15 +1,13 @@
 # Own bench posts
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
-from fossa.post import environment, progress, run, supply
+from fossa.post import environment, progress, read_config, run, supply
 
 SUPPLIES = (1.4, 1.8, 1.95)
 SUPPLY_ENDS = (1.4, 1.95)
@@ -36,33 +34,7 @@ MIN_LANDINGS = 2
 
 def read_values(path, required):
     """Read `name = number` lines, as ngspice's echo and print write them."""
-    try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not an ASCII text file") from None
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, text = (part.strip() for part in line.partition("="))
-        if not equals or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
-            raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
-        if name in values:
-            raise MeasureError(f"{path}:{number}: {name} given twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(values[name]):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-
-    missing = [name for name in required if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return values
+    return read_config(path, required, comment=None, extra=True)
 
 
 def supply_tag(vdd):

@@ -1,6 +1,7 @@
 # Bench post-processing
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,8 +35,13 @@ def supply():
     return vdd
 
 
-def read_config(path, required, optional=()):
-    """Read `name = number` lines; # starts a comment."""
+def read_config(path, required, optional=(), comment="#", extra=False):
+    """Read `name = number` lines.
+
+    Every name in required must be there. Other names must be in optional,
+    unless extra is set, when any lowercase name is kept. Text after comment
+    is dropped; comment=None keeps it, so that a stray # reads as garbled.
+    """
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -44,13 +50,18 @@ def read_config(path, required, optional=()):
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not an ASCII text file") from None
 
+    known = (*required, *optional)
     values = {}
     for number, line in enumerate(lines, start=1):
-        text = line.split("#", 1)[0].strip()
+        text = line.split(comment, 1)[0].strip() if comment else line.strip()
         if not text:
             continue
         name, equals, value = (part.strip() for part in text.partition("="))
-        if not equals or name not in (*required, *optional):
+        if extra:
+            allowed = re.fullmatch(r"[a-z][a-z0-9_]*", name)
+        else:
+            allowed = name in known
+        if not equals or not allowed:
             raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
         if name in values:
             raise MeasureError(f"{path}:{number}: {name} given twice")

@@ -1,14 +1,11 @@
 # Power-up, dip and restorer charge posts
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
-from fossa.post import environment, progress, run, supply
+from fossa.post import environment, progress, read_config, run, supply
 
 MIN_PERIODS = 3
 
@@ -46,38 +43,6 @@ def pulse_train(name):
         lines.append("+ " + " ".join(points[first:first + 6]))
     lines[-1] += ") td=1e3"
     return lines
-
-
-def read_config(path, required):
-    """Read `name = number` lines; every name in required must be there, and no other."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not an ASCII text file") from None
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or name not in required:
-            raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
-        if name in values:
-            raise MeasureError(f"{path}:{number}: {name} given twice")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(values[name]):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-
-    missing = [name for name in required if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return values
 
 
 def load(bench, path, names):
@@ -142,7 +107,7 @@ def ramps(folder):
 
 def dip(folder):
     vdd = supply()
-    config = read_config(folder / "dip.cfg", ["dip_start", "dip_end"])
+    config = read_config(folder / "dip.cfg", ["dip_start", "dip_end"], comment=None)
     wave = load("dip", folder / "dip.dat", ["time", "v(vdd)", "v(tck)"])
     time, tck, supply_wave = wave["time"], wave["v(tck)"], wave["v(vdd)"]
     start, end = config["dip_start"], config["dip_end"]
@@ -285,7 +250,7 @@ def coupled_charge(time, node, edges, capacitance):
 
 def charge(folder):
     vdd = supply()
-    config = read_config(folder / "charge.cfg", ["pulses"])
+    config = read_config(folder / "charge.cfg", ["pulses"], comment=None)
     pulses = config["pulses"]
     wave = load("charge", folder / "charge.dat",
                 ["time", "v(tck)", "i(vres)", "i(vsch)", "i(vhold)", "v(xpower.alive)", "v(xpower.mem)"])

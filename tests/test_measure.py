@@ -1,33 +1,19 @@
 # Measurement and post-processing tests
-import importlib.util
 import math
-import os
-import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT
+from fossa import measure
+from fossa.measure import MeasureError
+
 CASES = ROOT / "tests" / "cases" / "measure"
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from fossa import measure  # noqa: E402
-from fossa.measure import MeasureError  # noqa: E402
-
+CASE = helpers.load_generator("measure")
 VDD = 1.8
-FIGURE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def read_case(case, bench="osc", names=("v(tck)",), **options):
@@ -56,26 +42,18 @@ def pulses(edges, period=0.1, high=2e-3, vdd=VDD, inside=9, coarse=()):
 
 
 def run_post(bench, case=None, **environment):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env = {}
     if case is not None:
         env["SIGNOFF_DIR"] = str(case if isinstance(case, Path) else CASES / case)
     env.update({"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27"})
     env.update(environment)
-    result = subprocess.run([sys.executable, "-m", "fossa.post", bench], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stderr, end="")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected stdout line {line!r}"
-        figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return helpers.run_post("fossa.post", bench, env)
 
 
 # generated cases
 
 def test_cases_match_generator(tmp_path):
-    load_generator().write_cases(tmp_path)
+    CASE.write_cases(tmp_path)
     generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
     committed = {path.relative_to(CASES) for path in CASES.rglob("*")
                  if path.is_file() and path.suffix in (".dat", ".cfg")}
@@ -437,7 +415,7 @@ def test_post_osc_skips_the_settle_pulse():
 def test_post_supply(case, change):
     code, figures = run_post("supply", case)
     assert code == 0
-    frequencies = load_generator().SUPPLY_FREQUENCIES[case]
+    frequencies = CASE.SUPPLY_FREQUENCIES[case]
     assert figures == pytest.approx({"change_pct": abs(change), "change_signed_pct": change,
                                      "freq_low_hz": frequencies[1.4],
                                      "freq_high_hz": frequencies[1.95]}, rel=1e-6)
@@ -476,7 +454,7 @@ def jitter_case(tmp_path, log):
 
 
 def test_post_jitter(tmp_path):
-    code, figures = run_post("jitter", jitter_case(tmp_path, load_generator().LOG_GOOD))
+    code, figures = run_post("jitter", jitter_case(tmp_path, CASE.LOG_GOOD))
     assert code == 0
     # White current noise S through one ramp of T gives a charge variance of
     # S T / 2; the cycle share is sqrt(S T / 2) / (C VH).
@@ -485,7 +463,7 @@ def test_post_jitter(tmp_path):
     source = 100.0 * math.sqrt(density * ramp_time / 2.0) / (1e-12 * 1.0)
     # 1 uV/rtHz on busy over 1 mHz to 100 kHz, through the gain of 200 to
     # the input, where the ramp rises at 93 pA / 1 pF
-    assert load_generator().JITTER_GAIN == pytest.approx(-200.0)
+    assert CASE.JITTER_GAIN == pytest.approx(-200.0)
     comparator = 100.0 * math.sqrt(1e-12 * 1e5) / 200.0 / 93.0 / ramp_time
     assert figures == pytest.approx({"cycle_pct": math.hypot(source, comparator),
                                      "source_pct": source, "comparator_pct": comparator},
@@ -494,7 +472,7 @@ def test_post_jitter(tmp_path):
 
 @pytest.mark.parametrize("probe", ["0.5", "1.2", "0.95"])
 def test_post_jitter_refuses_a_probe_off_the_trip(tmp_path, probe):
-    folder = jitter_case(tmp_path, load_generator().LOG_GOOD)
+    folder = jitter_case(tmp_path, CASE.LOG_GOOD)
     (folder / "jitter.cfg").write_text(f"probe = {probe}\n")
     code, figures = run_post("jitter", folder)
     assert code != 0
@@ -502,7 +480,7 @@ def test_post_jitter_refuses_a_probe_off_the_trip(tmp_path, probe):
 
 
 def test_post_jitter_refuses_a_failed_operating_point(tmp_path):
-    code, figures = run_post("jitter", jitter_case(tmp_path, load_generator().LOG_FAILED))
+    code, figures = run_post("jitter", jitter_case(tmp_path, CASE.LOG_FAILED))
     assert code != 0
     assert figures == {}
 

@@ -1,30 +1,17 @@
 # Own bench post tests
-import importlib.util
 import math
 import shutil
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT
+from fossa import measure, own
+from fossa.measure import MeasureError
+
 CASES = ROOT / "tests" / "cases" / "own"
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from fossa import measure, own  # noqa: E402
-from fossa.measure import MeasureError  # noqa: E402
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CASE = load_generator()
+CASE = helpers.load_generator("own")
 
 
 def copy_case(tmp_path, name):
@@ -48,13 +35,7 @@ def corner(monkeypatch):
 # generated cases
 
 def test_cases_match_generator(tmp_path):
-    CASE.write_cases(tmp_path)
-    generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
-    committed = {path.relative_to(CASES) for path in CASES.rglob("*")
-                 if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts}
-    assert generated == committed
-    for name in sorted(generated):
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} is stale"
+    helpers.check_generated(CASE, CASES, tmp_path)
 
 
 # value files

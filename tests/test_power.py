@@ -1,41 +1,17 @@
 # Power-up, dip and charge post tests
-import importlib.util
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT
+
 CASES = ROOT / "tests" / "cases" / "power"
-FIGURE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_power_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CASE = load_generator()
+CASE = helpers.load_generator("power")
 
 
 def run_post(bench, folder, vdd):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt",
-                "SIGNOFF_TEMP": "27"})
-    result = subprocess.run([sys.executable, "-m", "fossa.power", bench], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stderr, end="")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected stdout line {line!r}"
-        figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return helpers.run_post("fossa.power", bench, {
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_TEMP": "27"})
 
 
 def passes(bench, case, vdd):
@@ -52,13 +28,7 @@ def fails(bench, case, vdd):
 # generated cases
 
 def test_cases_match_generator(tmp_path):
-    CASE.write_cases(tmp_path)
-    generated = {path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()}
-    committed = {path.relative_to(CASES) for path in CASES.rglob("*")
-                 if path.is_file() and path.name != "make_cases.py" and "__pycache__" not in path.parts}
-    assert generated == committed
-    for path in generated:
-        assert (tmp_path / path).read_bytes() == (CASES / path).read_bytes(), f"{path} is stale"
+    helpers.check_generated(CASE, CASES, tmp_path)
 
 
 # ramps
@@ -165,7 +135,6 @@ def test_post_rejects_an_unknown_bench():
 
 
 def test_charge_deck_carries_the_pulse_train():
-    sys.path.insert(0, str(ROOT))
     from fossa import power
 
     deck = (ROOT / "benches" / "charge.sp").read_text().splitlines()

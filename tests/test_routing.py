@@ -1,27 +1,15 @@
 # Top-level routing extraction tests
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT
+from fossa import routing
+
 CASES = ROOT / "tests" / "cases" / "routing"
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from fossa import routing  # noqa: E402
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_routing_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_cases_match_generator(tmp_path):
-    load_generator().write_cases(tmp_path)
+    helpers.load_generator("routing").write_cases(tmp_path)
     for path in tmp_path.rglob("*.spice"):
         print(f"checking {path.relative_to(tmp_path)}")
         assert (CASES / path.relative_to(tmp_path)).read_text() == path.read_text()

@@ -1,28 +1,15 @@
 # Sizing script tests
-import importlib.util
 import io
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import helpers
+from helpers import ROOT
+from fossa import netlist, sizing, tables
+
 CASES = ROOT / "tests" / "cases" / "sizing"
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from fossa import netlist, sizing, tables  # noqa: E402
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_sizing_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-CASE = load_generator()
+CASE = helpers.load_generator("sizing")
 
 
 @pytest.fixture(scope="module")

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from casefiles import wrdata_text, write_files  # noqa: E402
+
 VDD = 1.8
 EDGE = 1e-6
 EN_EDGE = 10e-9
@@ -51,14 +54,6 @@ PHASE = [1, 1, 1, 1, 2, 2, 3, 3, 3, 3]
 SHARE = [0.1, 0.4, 0.7, 0.95, 0.5, 0.5, 0.25, 0.5, 0.9, 0.3]
 LOW_PERIODS = [2.3, 2.3, 2.3, 2.3, 2.3, 0.25, 2.3, 2.3, 2.3, 0]
 LOW_HIGHS = [0, 0, 0, 0, 0, 0, 0, 0, 0, 0.4]
-
-
-def wrdata_text(columns):
-    names = [name for name, _ in columns]
-    lines = ["".join(f" {name:<22}" for name in names)]
-    for row in zip(*(values for _, values in columns)):
-        lines.append("".join(f"{value: .15e} " for value in row))
-    return "\n".join(lines) + "\n"
 
 
 def values_text(values):
@@ -311,11 +306,7 @@ def cases():
 
 
 def write_cases(folder):
-    for name, text in cases().items():
-        path = Path(folder) / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"wrote {path}")
+    write_files(cases(), folder)
 
 
 if __name__ == "__main__":
