@@ -1,18 +1,20 @@
 * fossa-tick wake-up timer
 .include fossa_core.sp
 
-.subckt fossa_tick vdd vss en trim0 trim1 trim2 tck
-xcore vdd vss en trim0 trim1 trim2 tck ramp bias nbias busy hold fossa_core
-
 * top-level wiring of the drawn core, lumped to vss
 * The values are those of python3 -m fossa.routing after signoff run
 * signoff/fossa_core.toml: the core's extracted capacitance on each net less
 * what the leaves' own extractions hold.
+.subckt fossa_wires vss ramp bias nbias busy hold tck
 cwireramp ramp vss 11.5f
 cwirebias bias vss 13.7f
 cwirenbias nbias vss 3.8f
 cwirebusy busy vss 10.5f
 cwirehold hold vss 15.2f
 cwiretck tck vss 4.3f
+.ends fossa_wires
 
+.subckt fossa_tick vdd vss en trim0 trim1 trim2 tck
+xcore vdd vss en trim0 trim1 trim2 tck ramp bias nbias busy hold fossa_core
+xwires vss ramp bias nbias busy hold tck fossa_wires
 .ends fossa_tick
