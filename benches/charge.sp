@@ -1,4 +1,5 @@
 * restorer charge per edge and the hold's stored charge
+.include $ROOT/ip/fossa_tick.sp
 .param tpower=1m
 
 * supplies: core, restorer, power-up hold and buffer each on its own
@@ -15,19 +16,14 @@ vtrim1 t1pin 0 0
 rtrim1 t1pin trim1 10k
 rtrim2 vsch trim2 10k
 
-* the timer as in fossa_core, with the top level's wire loads
+* the timer as in fossa_core, with the top level's wire loads from fossa_tick.sp
 xsource vsch 0 ramp bias nbias dls_isrc
 xbank vsch 0 ramp trim0 trim1 trim2 ramp_bank
 xcompare vsch 0 bias nbias ramp busy cmp dls_schmitt
 xrestore vres 0 busy hold tck restorer
 xpower vhold 0 bias hold power_hold
 xreset vsch 0 en tck hold ramp rst reset_sw
-cwireramp ramp 0 10.7f
-cwirebias bias 0 16.0f
-cwirenbias nbias 0 3.5f
-cwirebusy busy 0 10.9f
-cwirehold hold 0 9.5f
-cwiretck tck 0 4.1f
+xwires 0 ramp bias nbias busy hold tck fossa_wires
 xload tck 0 0 vbuf vbuf out sky130_fd_sc_hd__buf_2
 
 * a second hold with its own current cell for the charge pulses
@@ -137,7 +133,10 @@ meas tran released when v(storehold)=$&half fall=1
 let release = released
 
 * pull charge out of alive, then push charge into mem
-let pulses = floor((release + 1e-3) / 50e-6) * 50e-6 + 25e-6
+* The pulses start 5 ms after the release. The timer's own hold releases at
+* the same moment, and at ss with the low cap corner a pulse that met it
+* stalled the integrator.
+let pulses = floor((release + 5e-3) / 50e-6) * 50e-6 + 25e-6
 let pulsestop = pulses + 31 * 50e-6
 let tmax = pulsestop / 20000
 alter @vclockalive[td] = $&pulses

@@ -282,12 +282,13 @@ The front's header is a pfet_01v8_lvt at Vgs = 0 and its footer a native nfet
 at Vgs = 0. From tt to ss, 1.4 V, 0 C the header falls about 140 times and the
 footer 7.6 times, so at ss the header (60 pA) is far weaker than the footer
 (380 pA). The node above the input pfets collapses to 0.65 V, s1 swings only
-from about 0.4 to 0.75 V, and the second stage snaps late. The falling tck
-edge at ss takes 27.3 ns in the charge bench against the 20 ns target
-(within the specification's 50 ns). At sf the same imbalance lets s1 crawl
-for tens of microseconds through the second stage, and a rising edge costs
-162 pC. Three changes were tried on the restorer alone, driven
-by the busy waveform recorded at tt and ss:
+from about 0.4 to 0.75 V and crawls through the second stage. Before the
+buffer pair was added after the second stage, the falling tck edge at ss took
+27.3 ns. The buffer pair restores the edges (0.91 ns and 0.44 ns at ss), but
+the crawl still costs 49.7 pC per rising edge at ss and 162 pC at sf, where
+the same imbalance lets s1 take tens of microseconds. Three changes were
+tried on the restorer alone, driven by the busy waveform recorded at tt and
+ss:
 
 - a pfet_01v8_lvt footer matched to the header, in its own well: the front
   never completed its falling trip at ss, because the feedback nfet then feeds
@@ -299,11 +300,17 @@ by the busy waveform recorded at tt and ss:
 A header biased from the current cell would track the footer's spread. It
 needs bias as a restorer port.
 
-### Charge pulses too large for the integrator
+### Charge pulses lost or too strong
 
 The first charge bench drove 0.2 ns pulses of up to 3.8 pC into the hold's
-nodes, and the run stopped with a timestep too small. The pulses are now 1 ns
-long, stop at 0.4 pC, above both flip charges, and stop once hold has flipped.
+nodes, and the run stopped with a timestep too small. With 1 ns pulses from a
+repeating pulse source the integrator stepped across about one pulse in three
+(pulses 3, 4, 8, 9 and so on at tt), so the flip charge read wrong. The
+pulses now come from a typed-out PWL whose corners are all breakpoints, fade
+out as alive nears vss or mem nears 1.5 V above vdd, and are charged with the
+current the bench records. They start 5 ms after the release, because the
+timer's own hold releases at the same moment, and at ss with the low cap
+corner a pulse that met that release stopped the run.
 
 ### Edges taken in one step by the trapezoidal rule
 
