@@ -16,6 +16,10 @@ xprestore vdd 0 pbusy 0 ptck restorer
 * start the probe at rest as well
 .nodeset v(pbusy)={vdd} v(pcmp)=0 v(ptck)=0
 
+* Integrate with Gear. The trapezoidal rule rings on the held sources'
+* currents, and at ff the ringing drove the sampled cell current negative.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
