@@ -190,9 +190,9 @@ def window(wave, start, end):
     return {name: values[inside] for name, values in wave.items()}
 
 
-def threshold_level(wave, vdd):
+def threshold_level(wave, vdd, span=(SWEEP_START_S, SWEEP_END_S)):
     """VH: the input level where busy first leaves its settled start level."""
-    sweep = window(wave, SWEEP_START_S, SWEEP_END_S)
+    sweep = window(wave, *span)
     level = sweep["v(busy)"][0]
     if 0.1 * vdd < level < 0.9 * vdd:
         raise MeasureError(f"busy is not settled at the sweep start ({level:.3g} V)")
@@ -203,11 +203,11 @@ def threshold_level(wave, vdd):
     return float(np.interp(times[0], sweep["time"], sweep["v(in)"]))
 
 
-def ramp_capacitance(wave):
+def ramp_capacitance(wave, rise=BANK_RISE_S, fall=BANK_FALL_S):
     """Bank capacitance from its charging and discharging currents; the
     difference cancels the steady currents into the node."""
     currents = []
-    for start, end in (BANK_RISE_S, BANK_FALL_S):
+    for start, end in (rise, fall):
         # Skip the slope's ends, where the source turns.
         edge = window(wave, start + 0.1e-3, end - 0.1e-3)
         slope = np.polyfit(edge["time"], edge["v(bank)"], 1)[0]
@@ -221,11 +221,11 @@ def ramp_capacitance(wave):
     return float(capacitance)
 
 
-def leak_table(wave):
+def leak_table(wave, first_end=LEAK_FIRST_END_S):
     """Levels of the loaded ramp node and the current that its loads give it there."""
     levels, currents = [], []
     for index in range(LEAK_LEVELS):
-        end = LEAK_FIRST_END_S + index * LEAK_STEP_S
+        end = first_end + index * LEAK_STEP_S
         plateau = window(wave, end - LEAK_AVERAGE_S, end)
         if np.ptp(plateau["v(bank)"]) > 1e-6:
             raise MeasureError(f"the ramp node is not held between {end - LEAK_AVERAGE_S:g} and {end:g} s")
