@@ -71,7 +71,7 @@ supply. Rows that are not met yet stand in signoff/pending.
 | Reset switch leakage | at most 10 % of the charging current | 4.21 % | 4.21 % | ff, 1.95 V, 70 C |
 | Mismatch, sigma over mean, 50 samples | at most 15 % | 6.22 % | 4.63 % | tt |
 | Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.041 % | 0.041 % | tt |
-| Model against transistors | within 10 % | not built | not built | tt, ss, ff |
+| Model against transistors | within 10 % | | 2.47 %, 1.69 %, 3.21 % | tt, ss, ff at 1.8 V |
 
 The extracted column simulates every leaf from its extracted layout and the
 core's top-level wiring as the lumped capacitances in ip/fossa_tick.sp, which
@@ -95,6 +95,22 @@ substrate guard. The ramp bank is the 4 x 4 MIM array at the lower left, with
 its 4-unit and 2-unit groups common-centroid and three dummies. The current
 cell's mirror, native and foot stacks carry end dummies. The ramp runs on
 metal 3 and 4.
+
+The datasheet, doc/datasheet.md, gives the frequency error split before and
+after trim, the trim table, power at each corner and supply end, start-up,
+the inner nodes of one cycle and the area, each figure with its source and
+run.
+
+The model, fossa/model.py, computes the period as the ramp capacitance times
+the integral of dV over the charging current plus the signed leakage, from V0
+to VH, plus the comparator's delay tup and the tck high time thi. The model
+bench (`python3 -m fossa.modelbench`, bench model of signoff/fossa_tick.toml)
+measures every parameter on the extracted leaves at the corner: the current
+cell against the ramp voltage at four supplies and four temperatures, VH and
+VL from a slow up and down sweep, the ramp's capacitance and leakage at each
+code, V0, tup and thi from the switching loop fed by an ideal current, and,
+at tt, the noise from .noise. It then runs the whole timer at the same corner
+and prints the model's error.
 
 ## Set-up
 
@@ -128,6 +144,11 @@ and its logic fault do not apply.
 | `make sizing` | the span of each candidate current cell, every switching ratio and the size rules |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make own` | the project's own rows through benches/own.toml (block runs, tolerance, enable, ramps, dip, trim) |
+| `make model` | the model bench at tt, ss and ff, with each corner's parameter file in build/model |
+| `make mismatch` | 200 mismatch samples of the spread bench |
+| `make sweeps` | the model's sweeps, error split and trim residuals into doc/model_sweeps.md, doc/trim_samples.csv and the plots |
+| `make trim-drawn`, `ramps-drawn`, `points-drawn`, `lowvdd-drawn` | the long sweeps on the extracted layout through benches/drawn.toml (doc/sweeps.md) |
+| `make cycle` | one settled cycle of the inner nodes at tt, ss and ff, and doc/cycle.png |
 
 Set `OWN_CORNERS=tt,ss,...` to run the own rows at chosen corners of
 benches/own.toml, which also defines the crossings (ss at 1.95 V and 70 C, ff
@@ -140,8 +161,8 @@ Their results are in doc/design_review.rst and doc/failures.md.
 |---|---|
 | ip/ | one hand-written subcircuit a file, with the reason for each size beside the device |
 | layout/ | draw.py, the gdstk script that draws the core, and plot.py for its picture |
-| benches/ | plain ngspice decks, and own.toml for the own rows and crossings |
-| fossa/ | measurement, post scripts, tables, sizing and the core's routing loads |
+| benches/ | plain ngspice decks, own.toml for the own rows and crossings, drawn.toml for the long sweeps on the extracted layout, cycle.toml for the inner nodes |
+| fossa/ | measurement, post scripts, tables, sizing, the core's routing loads, the model, its bench, its sweeps and plots |
 | signoff/ | the locked limits, fossa_tick.toml (kind models), one configuration of kind analog for each drawn leaf and fossa_core.toml for the core, pending |
 | tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review, design failures and the layout picture |
+| doc/ | datasheet, design review, design failures, the long sweeps and the plots |

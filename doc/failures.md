@@ -488,3 +488,53 @@ one step. The current cell's start-up row still misses at ff and ff_hot_low
 (0.55 and 0.65 ramp times against 0.5): the power-up hold's release couples
 into bias through the gates of its replica pull-ups, and the output current
 jumps 2.5 times for about 10 us.
+
+## Model bench
+
+### Current cell not started at 0 C
+
+The first block sweeps held every source for 20 ms before the current and
+threshold sweeps. At tt, 0 C the current cell had not started by then, and
+busy sat at 0.42 V, so the threshold sweep refused the run. The cell takes
+about half a ramp time to start (up to 0.6 s at ss, 1.4 V, 0 C), so the
+sweeps now start after 2 s, with the step capped at 250 us to keep the run
+length.
+
+### Loop variable named temp
+
+A `foreach temp` loop in the control section also set ngspice's temp
+option, which printed "bad type given for option temp" on every pass and made
+the bench refuse the log. The loop variable is now celsius, and `option
+temp=$celsius` sets the temperature.
+
+### Held currents ringing under the trapezoidal rule
+
+The current into a node held by a source alternated between 2.0 and 4.1 pA
+from step to step at tt, around a true 3.05 pA, and the first point of the
+current table read 2.0 pA. The model decks integrate with Gear. The jitter
+deck did the same at ff, where the sampled cell current swung from -31 to
++177 pA and the estimate refused the run. It now integrates with Gear too.
+
+### VH of the sweep above the trip of the slow ramp
+
+The comparator sweep rises at 3 V/s. At ss, 1.8 V, 0 C the real ramp is ten
+times slower, and the comparator trips at 0.275 V against 0.293 V on the
+sweep, so the ramp of the switching loop never reached VH before tck rose.
+tup is now taken from a line fitted to the later half of each rise and may be
+negative (-83 ms at ss). The model's integral to VH then covers the part
+between the trip and VH at the ramp's own current.
+
+### Noise estimate at ss and ff
+
+The jitter deck's operating point for .noise needs source stepping at ss,
+1.8 V, 0 C, which fails, and at ff the comparator's trip kicks the bias that
+its current sweep shares, so the current near VH reads negative. The model
+bench estimates noise at tt only, and the datasheet gives it there.
+
+### Timer run with every edge resolved
+
+The first model bench measured the timer with the osc deck. At ss, 1.8 V,
+0 C (not a point of the osc rows) a tck rise was stepped across at every step
+cap of that deck, and the run ended with one period. Only the frequency is
+compared, so the model bench runs its own timer deck with the step capped at
+1/4000 of the model's period.
