@@ -66,7 +66,7 @@ class Parameters:
     points: list
     levels: list
     temps: list
-    noise_pct: float = None
+    noise_pct: float
 
     def point(self, vdd, temp, code=MID_CODE):
         for point in self.points:
@@ -264,7 +264,7 @@ def load(path):
                         points=[read_point(entry, index) for index, entry in enumerate(data["points"])],
                         levels=list(table(data["levels"], "levels", increasing=True)),
                         temps=list(table(data["temps"], "temps", increasing=True)),
-                        noise_pct=None if data["noise_pct"] is None else finite(data["noise_pct"], "noise_pct"))
+                        noise_pct=finite(data["noise_pct"], "noise_pct"))
     for vdd in params.levels:
         for temp in params.temps:
             params.point(vdd, temp)
@@ -295,8 +295,7 @@ def report(params):
     lines = [f"corner {params.corner}, {params.vdd:g} V, {params.temp:g} C",
              f"  f = {frequency(params, corner):.5g} Hz, ramp {ramp_time(corner, params.delays.v0) * 1e3:.5g} ms, "
              f"tup {params.delays.tup * 1e3:.4g} ms, thi {params.delays.thi * 1e3:.4g} ms, "
-             + ("noise not estimated at this corner" if params.noise_pct is None
-              else f"noise {params.noise_pct:.3g} % rms (estimate from .noise)")]
+             f"noise {params.noise_pct:.3g} % rms (estimate from .noise)"]
     lines.append("  supply sweep at the corner's temperature:")
     lines += [f"    {vdd:.2f} V  {value:.5g} Hz" for vdd, value in supply_sweep(params)]
     lines.append("  temperature sweep at the corner's supply:")

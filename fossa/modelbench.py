@@ -32,11 +32,11 @@ LOOP_PERIODS = 3
 
 # ngspice runs
 
-def run_deck(folder, deck, parameters=None):
+def run_deck(folder, deck, parameters=None, extra=()):
     """Run a deck of benches/ behind the corner's header and netlist.
 
     The deck's own title line is replaced, and $ROOT is given as signoff
-    gives it to plain decks.
+    gives it to plain decks. extra holds more lines for its head.
     """
     folder.mkdir(parents=True, exist_ok=True)
     lines = (ROOT / "benches" / deck).read_text(encoding="ascii").splitlines()
@@ -44,6 +44,7 @@ def run_deck(folder, deck, parameters=None):
             f".include {post.environment('SIGNOFF_HEADER')}",
             f".include {post.environment('SIGNOFF_NETLIST')}"]
     head += [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
+    head += list(extra)
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
     (folder / "run.sp").write_text("\n".join(head + body) + "\n", encoding="ascii")
 
@@ -170,6 +171,101 @@ def timer_frequency(path, vdd):
     return 1.0 / measure.period(wave["time"], wave["v(tck)"], vdd, falls[0], post.MIN_PERIODS)
 
 
+def read_raw(path):
+    """Vectors of an ASCII ngspice raw file of one real plot."""
+    try:
+        lines = [line for line in Path(path).read_text(encoding="ascii").splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    header = {}
+    for index, line in enumerate(lines):
+        name, colon, value = line.partition(":")
+        if name == "Variables":
+            start = index + 1
+            break
+        header[name] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no Variables section")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        names = [lines[start + k].split()[1] for k in range(count)]
+        if lines[start + count] != "Values:":
+            raise ValueError
+        values = [float(line.split()[-1]) for line in lines[start + count + 1:]]
+    except (KeyError, IndexError, ValueError):
+        raise MeasureError(f"{path}: garbled raw file") from None
+    if len(values) != count * points or points < 2:
+        raise MeasureError(f"{path}: {len(values)} values where {count} x {points} are due")
+    table = np.array(values).reshape(points, count)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+GAIN_SPAN_V = 1e-3
+
+
+def probe_point(record, vdd):
+    """Input, gain and node levels where busy first falls through the probe share of VDD.
+
+    The gain is the secant of busy over the last millivolt of input before
+    that point, so it errs small and the comparator's noise large.
+    """
+    time, level, busy = record["time"], record["v(probe)"], record["v(pbusy)"]
+    target = post.PROBE_LEVEL * vdd
+    times = measure.crossings(time, busy, target, "fall")
+    if len(times) == 0:
+        raise MeasureError(f"busy does not fall through {post.PROBE_LEVEL:.0%} of VDD in the probe sweep")
+    moment = times[0]
+    after = int(np.searchsorted(time, moment))
+    if busy[after] < 0.5 * vdd or np.interp(moment, time, record["v(pcmp)"]) > 0.1 * vdd:
+        raise MeasureError("the comparator trips before busy reaches the probe level")
+    probe = float(np.interp(moment, time, level))
+    earlier = float(np.interp(probe - GAIN_SPAN_V, level[:after + 1], busy[:after + 1]))
+    gain = (target - earlier) / GAIN_SPAN_V
+    nodes = {name: float(np.interp(moment, time, values)) for name, values in record.items()
+             if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")
+             and name not in ("v(target)", "v(span)")}
+    return probe, gain, nodes
+
+
+def noise_estimate(folder, corner, delays):
+    """Cycle jitter from .noise of the current cell and the comparator, in %.
+
+    The cell's current noise is integrated over one ramp and divided by the
+    mean current. The noise on busy is referred to the input by the DC gain
+    at the probe bias, and to time by the ramp's slope at VH.
+    """
+    vdd = corner.vdd
+    run_deck(folder / "probe", "model_probe.sp",
+             {"start": corner.vh - 0.04, "top": corner.vh + 0.05, "target": post.PROBE_LEVEL * vdd})
+    probe, gain, nodes = probe_point(read_raw(folder / "probe" / "probe.raw"), vdd)
+    nodeset = ".nodeset " + " ".join(f"{name}={value:.9g}" for name, value in nodes.items())
+    run_deck(folder, "model_noise.sp", {"probe": probe}, [nodeset])
+    busy = post.read_config(folder / "noise_op.txt", ["busy"])["busy"]
+    if abs(busy - post.PROBE_LEVEL * vdd) > 0.05 * vdd:
+        raise MeasureError(f"the noise analysis put busy at {busy:.3g} V, off the probe's resting branch")
+    source = measure.read_wrdata(folder / "noise_isrc.dat", ["frequency", "onoise_spectrum"], scale="frequency")
+    compare = measure.read_wrdata(folder / "noise_cmp.dat", ["frequency", "onoise_spectrum"], scale="frequency")
+
+    ramp = model.ramp_time(corner, delays.v0)
+    current = corner.cramp * (corner.vh - delays.v0) / ramp
+    frequency = source["frequency"]
+    density = (source["onoise_spectrum"] / post.TRANSIMPEDANCE_OHM) ** 2
+    fine = np.geomspace(frequency[0], frequency[-1], post.CHARGE_GRID * 10)
+    fine_density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density)))
+    sigma_source = math.sqrt(post.band_integral(fine, fine_density * post.integration_window(fine, ramp))) / current
+
+    if gain >= 0:
+        raise MeasureError(f"busy does not fall with the input at the probe bias (gain {gain:g})")
+    input_noise = math.sqrt(post.band_integral(compare["frequency"], compare["onoise_spectrum"] ** 2)) / abs(gain)
+    sigma_compare = input_noise / (float(corner.current(corner.vh)) / corner.cramp)
+
+    period = ramp + delays.tup + delays.thi
+    cycle = 100.0 * math.hypot(sigma_source, sigma_compare) / period
+    progress(BENCH, f"noise: cell {sigma_source * 1e6:.3g} us, comparator {sigma_compare * 1e6:.3g} us, "
+                    f"cycle {cycle:.3g} % rms (estimate from .noise)")
+    return cycle
+
+
 # the bench
 
 def parameters(folder, vdd, temp, corner_name):
@@ -192,19 +288,9 @@ def parameters(folder, vdd, temp, corner_name):
     run_deck(folder / "loop", "model_loop.sp", {"icharge": current, "tperiod": 1.1 * ramp})
     delays = loop_delays(folder / "loop" / "loop.dat", vdd, temp, corner.vh)
 
-    # Estimate the noise at typical only. At ss the jitter deck's operating
-    # point for .noise needs source stepping, which fails, and at ff the
-    # comparator's trip kicks the bias that its current sweep shares.
-    noise = None
-    if post.environment("SIGNOFF_PROCESS") == "tt":
-        run_deck(folder / "noise", "jitter.sp")
-        noise = post_figures(post.jitter, folder / "noise")["cycle_pct"]
+    noise = noise_estimate(folder / "noise", corner, delays)
     return model.Parameters(corner=corner_name, vdd=vdd, temp=temp, delays=delays, points=points,
                             levels=list(LEVELS), temps=list(TEMPS), noise_pct=noise)
-
-
-def post_figures(function, folder):
-    return dict(function(folder))
 
 
 def bench(folder):
@@ -228,9 +314,7 @@ def bench(folder):
     progress(BENCH, f"the timer runs at {measured:.5g} Hz, model error {error:+.3f} %")
 
     figures = [("error_pct", abs(error)), ("signed_error_pct", error), ("model_hz", predicted),
-               ("timer_hz", measured)]
-    if params.noise_pct is not None:
-        figures.append(("noise_pct", params.noise_pct))
+               ("timer_hz", measured), ("noise_pct", params.noise_pct)]
     figures += [(f"code{code}_hz", value) for code, value in model.trim_table(params)]
     return figures
 

@@ -138,8 +138,6 @@ def error_split(params, samples=None):
             f"{100.0 * np.std(untrimmed) / np.mean(untrimmed):.2f}, "
             f"{100.0 * np.max(np.abs(untrimmed / np.mean(untrimmed) - 1.0)):.1f}",
             f"{np.std(residuals):.2f}, {np.max(np.abs(residuals)):.2f}")
-    if tt.noise_pct is None:
-        raise model.ModelError("the typical corner's parameters hold no noise estimate")
     text = f"{tt.noise_pct:.3f}"
     split["noise, cycle rms (estimate from .noise)"] = (text, text)
     return nominal, split

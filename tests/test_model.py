@@ -192,10 +192,24 @@ def test_timer_frequency_needs_three_periods(tmp_path):
         modelbench.timer_frequency(tmp_path / "timer.dat", CASE.LOOP_VDD)
 
 
-def test_noise_may_be_absent(tmp_path, capsys):
-    data = json.loads((CASES / "good.json").read_text())
-    data["noise_pct"] = None
-    (tmp_path / "quiet.json").write_text(json.dumps(data))
-    assert model.load(tmp_path / "quiet.json").noise_pct is None
-    assert model.main([str(tmp_path / "quiet.json")]) == 0
-    assert "noise not estimated" in capsys.readouterr().out
+# comparator probe point
+
+def test_probe_point_known_answer():
+    sweep = modelbench.read_raw(CASES / "probe.raw")
+    probe, gain, nodes = modelbench.probe_point(sweep, CASE.PROBE_VDD)
+    assert probe == pytest.approx(CASE.PROBE_AT, abs=1e-9)
+    assert gain == pytest.approx(CASE.PROBE_GAIN, rel=1e-9)
+    assert nodes["v(xprobe.mid)"] == pytest.approx(2 * CASE.PROBE_AT, rel=1e-9)
+    assert "v(target)" not in nodes and "time" not in nodes
+
+
+def test_probe_past_the_trip_fails():
+    with pytest.raises(MeasureError):
+        modelbench.probe_point(modelbench.read_raw(CASES / "probe_trip.raw"), CASE.PROBE_VDD)
+
+
+def test_cut_raw_file_fails():
+    with pytest.raises(MeasureError):
+        modelbench.read_raw(CASES / "probe_cut.raw")
+    with pytest.raises(MeasureError):
+        modelbench.read_raw(CASES / "good.json")

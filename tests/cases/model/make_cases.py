@@ -71,6 +71,36 @@ def loop_record(swap=False):
     return wrdata_text([("time", time), ("v(ramp)", ramp), ("v(tck)", tck), ("v(busy)", LOOP_VDD - tck)])
 
 
+# Probe sweep: the input rises at 0.01 V/s from 0.2 V, and busy falls
+# linearly from 1.8 V to 0.9 V at 0.3 V, so it passes 80 % of 1.8 V at
+# 0.24 V with a gain of -9. The tripped copy jumps from 1.5 V to the rail
+# between 0.23 and 0.24 V.
+PROBE_VDD, PROBE_AT, PROBE_GAIN = 1.8, 0.24, -9.0
+
+
+def probe_raw(trip=False, cut=False):
+    levels = np.round(np.arange(0.2, 0.3001, 0.0005), 5)
+    busy = 1.8 + PROBE_GAIN * (levels - 0.2)
+    compare = 0.01 + 0.0 * levels
+    if trip:
+        tripped = levels >= 0.24 - 1e-9
+        busy = np.where(tripped, 0.001, np.minimum(busy, 1.5))
+        compare = np.where(tripped, 1.8, compare)
+    vectors = {"time": (levels - 0.2) / 0.01, "v(probe)": levels, "v(pbusy)": busy, "v(pcmp)": compare,
+               "v(xprobe.mid)": 2 * levels, "v(target)": 1.44 + 0.0 * levels}
+    lines = ["Title: * probe sweep", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(vectors)}", f"No. Points: {len(levels)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+              for index, name in enumerate(vectors)]
+    lines.append("Values:")
+    for point in range(len(levels)):
+        for index, values in enumerate(vectors.values()):
+            lines.append(f"{point if index == 0 else ''}\t{values[point]:.15e}")
+    if cut:
+        lines = lines[:-7]
+    return "\n".join(lines) + "\n"
+
+
 def write_cases(root):
     text = json.dumps(parameters(), indent=1) + "\n"
     swapped = parameters()
@@ -83,6 +113,9 @@ def write_cases(root):
         "swapped.json": json.dumps(swapped, indent=1) + "\n",
         "loop/loop.dat": loop_record(),
         "loop_swapped/loop.dat": loop_record(swap=True),
+        "probe.raw": probe_raw(),
+        "probe_trip.raw": probe_raw(trip=True),
+        "probe_cut.raw": probe_raw(cut=True),
     }, root)
 
 
