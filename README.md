@@ -108,9 +108,9 @@ bench (`python3 -m fossa.modelbench`, bench model of signoff/fossa_tick.toml)
 measures every parameter on the extracted leaves at the corner: the current
 cell against the ramp voltage at four supplies and four temperatures, VH and
 VL from a slow up and down sweep, the ramp's capacitance and leakage at each
-code, V0, tup and thi from the switching loop fed by an ideal current, and,
-at tt, the noise from .noise. It then runs the whole timer at the same corner
-and prints the model's error.
+code, V0, tup and thi from the switching loop fed by an ideal current, and
+the noise of the current cell and the comparator from .noise. It then runs
+the whole timer at the same corner and prints the model's error.
 
 ## Set-up
 

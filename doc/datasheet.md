@@ -105,7 +105,7 @@ temperature and noise move a trimmed part as much as an untrimmed one.
 The mismatch figure before trim counts the delays tup and thi, which do not
 spread, so it sits under the 5.52 % that the spread bench gives for the ramp
 time alone.
-| Noise, cycle rms (estimate from .noise) | 0.041 % | 0.041 % |
+| Noise, cycle rms (estimate from .noise) | 0.052 % | 0.052 % |
 
 The trim steps are 12 to 21 % apart at the low codes and 5 to 10 % at the
 high codes, so a typical part trims to within 5 % of 10 Hz only where a code
@@ -125,10 +125,14 @@ turned into a frequency at every code by the model's code ratios and delays at
 tt. A part of the ss or ff process can't reach 10 Hz with any code, because
 the trim spans about 2.1 to 1 and the process about 4 to 1.
 
-The noise term is estimated at tt only. At ss the operating point of the
-jitter deck's .noise analysis does not converge, and at ff its current sweep
-is upset by the comparator's trip, so the model bench does not estimate it
-there.
+The noise term is an estimate from .noise of the current cell and the
+comparator, because ngspice has no periodic noise analysis. The model bench
+gives 0.052 % rms at tt, 0.041 % at ss and 0.092 % at ff, each at 1.8 V
+(`make model`). The jitter bench of CI gives 0.041 % at tt. The two differ
+in how they bias and refer the comparator (the jitter bench takes the gain of
+a 3 V/s sweep, the model bench that of a 0.03 V/s sweep along the resting
+branch) and in the ramp figures that they use. The difference was not split
+further.
 
 ## Trim table
 

@@ -526,10 +526,23 @@ between the trip and VH at the ramp's own current.
 
 ### Noise estimate at ss and ff
 
-The jitter deck's operating point for .noise needs source stepping at ss,
-1.8 V, 0 C, which fails, and at ff the comparator's trip kicks the bias that
-its current sweep shares, so the current near VH reads negative. The model
-bench estimates noise at tt only, and the datasheet gives it there.
+The model bench first ran the jitter deck for its noise. At ss, 1.8 V, 0 C
+the operating point of its .noise analysis needed source stepping, which
+failed, and at ff the comparator's trip kicked the bias that its current
+sweep shares, so the current near VH read negative. A deck of its own now
+holds only the current cell and the probe comparator, and its operating point
+converges at every corner.
+
+The probe comparator must sit on its resting branch with busy at 80 % of
+VDD, inside its hysteresis. A lone operating point landed on the tripped
+branch at ss and ff (busy at 2 to 3 mV). A DC sweep up to the probe level
+jumped between the branches wherever a point failed to converge from the last
+one, at 40 % of the points at ss under the simulator settings that signoff
+gives every deck (a thousand Newton iterations a point did not help). A slow
+transient now carries the comparator along its resting branch at 0.03 V/s,
+and the noise deck starts from a .nodeset of every node at the moment busy
+passes 80 % of VDD. The bench refuses the run unless the operating point puts
+busy within 5 % of VDD of that level (it gives 1.40 to 1.44 V at 1.8 V).
 
 ### Timer run with every edge resolved
 

@@ -74,7 +74,7 @@ Before trim, against the typical part at 1.8 V, 27 C, code 4 (8.594 Hz). After t
 | supply, 1.4 to 1.95 V at tt, 27 C | -1.83 to +1.08 | -1.83 to +1.08 |
 | temperature, 0 to 70 C at tt, 1.8 V | -80.6 to +662.1 | -80.6 to +662.1 |
 | mismatch, sigma over mean, largest | 5.39, 21.0 | 3.59, 6.59 |
-| noise, cycle rms (estimate from .noise) | 0.041 | 0.041 |
+| noise, cycle rms (estimate from .noise) | 0.052 | 0.052 |
 
 ### Mismatch before and after trim
 
