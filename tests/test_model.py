@@ -194,8 +194,14 @@ def test_timer_frequency_needs_three_periods(tmp_path):
 
 # comparator probe point
 
-def test_probe_point_known_answer():
-    sweep = modelbench.read_raw(CASES / "probe.raw")
+def probe_record(folder, **case):
+    path = folder / "probe.raw"
+    path.write_text(CASE.probe_raw(**case))
+    return path
+
+
+def test_probe_point_known_answer(tmp_path):
+    sweep = modelbench.read_raw(probe_record(tmp_path))
     probe, gain, nodes = modelbench.probe_point(sweep, CASE.PROBE_VDD)
     assert probe == pytest.approx(CASE.PROBE_AT, abs=1e-9)
     assert gain == pytest.approx(CASE.PROBE_GAIN, rel=1e-9)
@@ -203,13 +209,13 @@ def test_probe_point_known_answer():
     assert "v(target)" not in nodes and "time" not in nodes
 
 
-def test_probe_past_the_trip_fails():
+def test_probe_past_the_trip_fails(tmp_path):
     with pytest.raises(MeasureError):
-        modelbench.probe_point(modelbench.read_raw(CASES / "probe_trip.raw"), CASE.PROBE_VDD)
+        modelbench.probe_point(modelbench.read_raw(probe_record(tmp_path, trip=True)), CASE.PROBE_VDD)
 
 
-def test_cut_raw_file_fails():
+def test_cut_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        modelbench.read_raw(CASES / "probe_cut.raw")
+        modelbench.read_raw(probe_record(tmp_path, cut=True))
     with pytest.raises(MeasureError):
         modelbench.read_raw(CASES / "good.json")

@@ -71,7 +71,8 @@ def loop_record(swap=False):
     return wrdata_text([("time", time), ("v(ramp)", ramp), ("v(tck)", tck), ("v(busy)", LOOP_VDD - tck)])
 
 
-# Probe sweep: the input rises at 0.01 V/s from 0.2 V, and busy falls
+# Probe sweep, written by the tests into their own scratch folder, so that no
+# simulator output format is committed. The input rises at 0.01 V/s from 0.2 V, and busy falls
 # linearly from 1.8 V to 0.9 V at 0.3 V, so it passes 80 % of 1.8 V at
 # 0.24 V with a gain of -9. The tripped copy jumps from 1.5 V to the rail
 # between 0.23 and 0.24 V.
@@ -113,9 +114,6 @@ def write_cases(root):
         "swapped.json": json.dumps(swapped, indent=1) + "\n",
         "loop/loop.dat": loop_record(),
         "loop_swapped/loop.dat": loop_record(swap=True),
-        "probe.raw": probe_raw(),
-        "probe_trip.raw": probe_raw(trip=True),
-        "probe_cut.raw": probe_raw(cut=True),
     }, root)
 
 
