@@ -6,7 +6,7 @@ import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
-from fossa.post import progress, read_config, run, supply
+from fossa.post import progress, read_config, run, supply, window
 
 # name the record's columns by node
 CORE = "xdut.xcore"
@@ -59,13 +59,6 @@ def ticks(record, vdd):
             raise MeasureError(f"the tck pulse at {rise:.9g} s does not end in the record")
         pairs.append((float(rise), float(later[0])))
     return pairs
-
-
-def window(record, start, end):
-    inside = (record["time"] >= start) & (record["time"] <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"fewer than 3 samples between {start:.9g} and {end:.9g} s")
-    return {name: values[inside] for name, values in record.items()}
 
 
 def transition_time(time, value, low, high):

@@ -248,11 +248,7 @@ def noise_estimate(folder, corner, delays):
 
     ramp = model.ramp_time(corner, delays.v0)
     current = corner.cramp * (corner.vh - delays.v0) / ramp
-    frequency = source["frequency"]
-    density = (source["onoise_spectrum"] / post.TRANSIMPEDANCE_OHM) ** 2
-    fine = np.geomspace(frequency[0], frequency[-1], post.CHARGE_GRID * 10)
-    fine_density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density)))
-    sigma_source = math.sqrt(post.band_integral(fine, fine_density * post.integration_window(fine, ramp))) / current
+    sigma_source = post.ramp_charge_noise(source, ramp) / current
 
     if gain >= 0:
         raise MeasureError(f"busy does not fall with the input at the probe bias (gain {gain:g})")

@@ -279,6 +279,20 @@ def band_integral(frequency, density):
     return float(np.trapezoid(density * frequency, log_f))
 
 
+def ramp_charge_noise(source, ramp_time):
+    """rms charge that the cell's current noise adds over one ramp, in C.
+
+    source is the .noise output of the cell's current read through
+    TRANSIMPEDANCE_OHM. The density goes onto a fine log grid first, because
+    the integration window has nulls every 1/T.
+    """
+    frequency = source["frequency"]
+    density = (source["onoise_spectrum"] / TRANSIMPEDANCE_OHM) ** 2
+    fine = np.geomspace(frequency[0], frequency[-1], CHARGE_GRID * 10)
+    fine_density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density)))
+    return math.sqrt(band_integral(fine, fine_density * integration_window(fine, ramp_time)))
+
+
 # The probe comparator is biased where busy has fallen to this share of VDD
 # on the slow sweep, below the rail but before the second stage regenerates.
 PROBE_LEVEL = 0.8
@@ -329,14 +343,7 @@ def jitter(folder):
     ramp_time, vh, capacitance, _ = estimate_ramp(sweeps, vdd)
     current = capacitance * vh / ramp_time
 
-    # Interpolate the current noise onto a fine log grid, because the
-    # integration window has nulls every 1/T.
-    frequency = source["frequency"]
-    density = (source["onoise_spectrum"] / TRANSIMPEDANCE_OHM) ** 2
-    fine = np.geomspace(frequency[0], frequency[-1], CHARGE_GRID * 10)
-    fine_density = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density)))
-    charge_variance = band_integral(fine, fine_density * integration_window(fine, ramp_time))
-    sigma_source = math.sqrt(charge_variance) / current
+    sigma_source = ramp_charge_noise(source, ramp_time) / current
 
     # Refer the noise on busy to the input through the sweep's gain at the
     # probe's bias, and turn it into time through the ramp's slope at VH.
