@@ -7,7 +7,7 @@ import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
-from fossa.post import environment, progress, read_config, run, supply
+from fossa.post import progress, read_config, run, supply
 
 SUPPLIES = (1.4, 1.8, 1.95)
 SUPPLY_ENDS = (1.4, 1.95)

@@ -5,7 +5,7 @@ import numpy as np
 
 from fossa import measure
 from fossa.measure import MeasureError
-from fossa.post import environment, progress, read_config, run, supply
+from fossa.post import progress, read_config, run, supply
 
 MIN_PERIODS = 3
 

@@ -4,7 +4,6 @@ import argparse
 import math
 import sys
 from collections import defaultdict
-from pathlib import Path
 
 import numpy as np
 

@@ -1,12 +1,11 @@
 # Long sweeps from the model
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fossa import model
+from fossa import model, post
 from fossa.measure import MeasureError
 
 CORNERS = ("tt", "ss", "ff")
@@ -16,16 +15,18 @@ NOMINAL_V = 1.8
 
 
 def progress(message):
-    print(f"sweeps: {message}", file=sys.stderr, flush=True)
+    post.progress("sweeps", message)
+
+
+def corner_folder(run, corner):
+    """The model bench's run folder of a locked corner, at 1.8 V as its row sets."""
+    return Path(run) / "spec" / "model" / f"{corner}_vdd_1.8"
 
 
 def corner_parameters(run):
-    """The model bench's parameter file of each locked corner, at 1.8 V."""
     found = {}
     for corner in CORNERS:
-        path = Path(run) / "spec" / "model" / f"{corner}_vdd_1.8" / "model.json"
-        if not path.is_file():
-            path = Path(run) / "spec" / "model" / corner / "model.json"
+        path = corner_folder(run, corner) / "model.json"
         found[corner] = model.load(path)
         progress(f"read {path}")
     return found
@@ -33,11 +34,18 @@ def corner_parameters(run):
 
 def printed_figures(path, names):
     """Figures that a bench printed as `name = number` lines into its log."""
+    try:
+        lines = Path(path).read_text(encoding="ascii", errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     figures = {}
-    for line in Path(path).read_text(encoding="ascii", errors="replace").splitlines():
+    for line in lines:
         name, equals, value = line.partition(" = ")
         if equals and name.strip() in names:
-            figures[name.strip()] = float(value)
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {name.strip()} is not a number: {value!r}") from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
@@ -45,10 +53,7 @@ def printed_figures(path, names):
 
 
 def bench_figures(run, corner):
-    folder = Path(run) / "spec" / "model" / f"{corner}_vdd_1.8"
-    if not folder.is_dir():
-        folder = Path(run) / "spec" / "model" / corner
-    return printed_figures(folder / "command.log", ["error_pct", "model_hz", "timer_hz"])
+    return printed_figures(corner_folder(run, corner) / "command.log", ["error_pct", "model_hz", "timer_hz"])
 
 
 # mismatch and trim
