@@ -40,8 +40,8 @@ Runs named below:
        configuration.
      - *Run*, own row tolerance, codes 0 and 7, each tolerance cut by 10:
        largest move 0.009 % at tt and 0.062 % at ss, 1.4 V, 0 C (schematic),
-       under the 1 % bound. At ff with the MIM's high corner the run stops with
-       a timestep too small, listed in signoff/pending.
+       under the 1 % bound, and at most 0.063 % at all nine corners of
+       benches/own.toml once every edge was resolved (schematic).
    * - 2
      - A current that is flat over the ramp cannot track a window that grows
        with VDD.
@@ -60,7 +60,8 @@ Runs named below:
      - *Run*, own row charge, the restorer driven by a dls_schmitt at tt:
        4.07 pC a rising edge, 2.62 pC a falling edge, 18.9 pJ a cycle
        (schematic). CI power at tt: 0.177 nW on the schematic, 0.437 nW on the
-       extracted leaves (52 pJ a cycle, listed in signoff/pending).
+       extracted leaves (52 pJ a cycle against the 30 pJ target, which no row
+       judges; open in the design failures and stated in the datasheet).
    * - 4
      - The reset switch leaks into the ramp near 0 V and junctions draw out
        near VH, so an unsigned figure can miss the worst case.
@@ -73,8 +74,9 @@ Runs named below:
        corners.
      - Blocks model at ss and ff.
      - Cramp taken at each corner from the netlist with its parasitics.
-     - The spread bench measures Cramp from the netlist (1.073 pF at tt,
-       schematic). The model is *pending*.
+     - *Run*, CI model bench: Cramp measured at each corner with every load
+       of the ramp (1.153 pF at tt, 1.298 pF at ss, 1.020 pF at ff, code 4,
+       extracted), model error 2.47, 1.69 and 3.21 % at 1.8 V.
    * - 6
      - At power-up cmp can pass the restorer's upper trip while the first
        stage settles.
@@ -95,8 +97,9 @@ Runs named below:
        after trim.
      - Blocks a datasheet target.
      - The residual per code goes in the datasheet, stated plainly.
-     - *Run*, own row trim: monotonic at every corner. The datasheet is
-       *pending*.
+     - *Run*, own row trim: monotonic at every corner. The datasheet gives
+       the residual of each code over 200 mismatch samples (largest 6.59 %,
+       model on the extracted spread samples).
    * - 9
      - The crossing list missed ff at 1.4 V and 70 C.
      - Corners could not be closed.
@@ -172,7 +175,7 @@ Runs named below:
      - 30 pJ per cycle at tt, 7 pC per edge, 5 pW for the hold.
      - *Run*, own row charge at tt: 4.07 and 2.62 pC per edge, 18.9 pJ a
        cycle, 1.99 pW for the hold (schematic); the extracted leaves take
-       52 pJ a cycle, listed in signoff/pending.
+       52 pJ a cycle, which no row judges (open in the design failures).
    * - 19
      - A hold latched released survives a supply dip.
      - Breaks the no-runt rule on a dip.

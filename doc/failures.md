@@ -2,8 +2,9 @@
 
 Each entry is a failure met while the first cut was built, with its cause and
 the fix. Figures are from schematic runs in ngspice 45 with the project's
-`[spice] options` unless an entry says otherwise. Entries marked open are on
-the pending list in signoff/pending.
+`[spice] options` unless an entry says otherwise. Entries marked open are not
+mended yet. Those that fail a row stand in signoff/pending, and the others
+miss a design target that no row judges.
 
 ## Comparator thresholds near the rail
 
@@ -298,7 +299,20 @@ ss:
   hysteresis pair: 0.44 and 0.86 pC at tt, but 230 ns and 128 ns edges at ss.
 
 A header biased from the current cell would track the footer's spread. It
-needs bias as a restorer port.
+needs bias as a restorer port. The charge rows judge the restorer at tt only,
+so these figures are printed and fail no row. At sf and fs (charge bench,
+benches/own.toml) a rising edge costs 162 pC and 58.9 pC, a falling edge up
+to 7.87 pC at fs, a cycle 306 pJ at sf, and the hold leaks 87.9 pW at fs
+through its lvt output pfet, against budgets of 7 pC, 30 pJ and 5 pW set at
+tt.
+
+### Energy per cycle on the extracted leaves (open)
+
+The whole timer takes 52 pJ a cycle at tt on the extracted leaves (0.437 nW at
+8.387 Hz, CI osc) against the 30 pJ target, and 19 pJ on the schematic. The
+drawn restorer's tracks load its starved nodes, so its second stage conducts
+longer. No row judges the extracted energy, and the power row (0.437 nW
+against 10 nW) is met.
 
 ### Charge pulses lost or too strong
 
