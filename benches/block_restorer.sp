@@ -5,8 +5,12 @@ vhold hold 0 0
 
 * busy-like input: high, a 20 us fall, low for 2 ms as busy is at ss, a
 * 1 ms rise
+* The restorer snaps its input to the far rail once it trips, so the source
+* reaches in through 100 MOhm, at most 18 nA, weak against the snap as the
+* comparator's picoamp pull-up is.
 vin src 0 pwl 0 {vdd} 50u {vdd} 70u 0 2.07m 0 3.07m {vdd}
-rin src in 100k
+rin src in 100meg
+cin in 0 15f
 xrestore vdd 0 in hold out restorer
 cwire out 0 10f
 xload out 0 0 vbuf vbuf buffered sky130_fd_sc_hd__buf_2

@@ -93,12 +93,12 @@ foreach share 400 700 1000
   let resolved = 1
   save v(xdut.ramp) v(xdut.busy) v(xdut.xcore.cmp) v(tck) v(xdut.hold) v(xdut.bias) v(xdut.nbias)
   save v(xdut.xcore.rst)
-  save v(xdut.xcore.xrestore.pt1) v(xdut.xcore.xrestore.pm1) v(xdut.xcore.xrestore.s1)
-  save v(xdut.xcore.xrestore.nm1) v(xdut.xcore.xrestore.pb1) v(xdut.xcore.xrestore.pm2)
-  save v(xdut.xcore.xrestore.s2) v(xdut.xcore.xrestore.nm2) v(xdut.xcore.xrestore.s3)
-  save v(xdut.xcore.xrestore.s4)
+  save v(xdut.xcore.xrestore.s1) v(xdut.xcore.xrestore.s2) v(xdut.xcore.xrestore.late)
+  save v(xdut.xcore.xrestore.lateb) v(xdut.xcore.xrestore.setarm) v(xdut.xcore.xrestore.rstarm)
+  save v(xdut.xcore.xrestore.downmid) v(xdut.xcore.xrestore.upmid)
   save v(xdut.xcore.xpower.alive) v(xdut.xcore.xpower.mem) v(xdut.xcore.xpower.dip)
-  save v(xdut.xcore.xpower.dipmid) v(xdut.xcore.xpower.rise)
+  save v(xdut.xcore.xpower.dipmid) v(xdut.xcore.xpower.rise) v(xdut.xcore.xpower.rep)
+  save v(xdut.xcore.xpower.lift)
   save i(vsup)
   echo cycle: step capped at $&tmax s from $&tstart s
 
@@ -194,7 +194,7 @@ delete all
 echo cycle: ticks at $&rise2 s and $&rise3 s, record ends at $&tstop s
 
 * write the record and the settings
-wrdata cycle.dat v(xdut.ramp) v(xdut.busy) v(xdut.xcore.cmp) v(tck) v(xdut.hold) v(xdut.bias) v(xdut.nbias) v(xdut.xcore.rst) v(xdut.xcore.xrestore.pt1) v(xdut.xcore.xrestore.pm1) v(xdut.xcore.xrestore.s1) v(xdut.xcore.xrestore.nm1) v(xdut.xcore.xrestore.pb1) v(xdut.xcore.xrestore.pm2) v(xdut.xcore.xrestore.s2) v(xdut.xcore.xrestore.nm2) v(xdut.xcore.xrestore.s3) v(xdut.xcore.xrestore.s4) v(xdut.xcore.xpower.alive) v(xdut.xcore.xpower.mem) v(xdut.xcore.xpower.dip) v(xdut.xcore.xpower.dipmid) v(xdut.xcore.xpower.rise) i(vsup)
+wrdata cycle.dat v(xdut.ramp) v(xdut.busy) v(xdut.xcore.cmp) v(tck) v(xdut.hold) v(xdut.bias) v(xdut.nbias) v(xdut.xcore.rst) v(xdut.xcore.xrestore.s1) v(xdut.xcore.xrestore.s2) v(xdut.xcore.xrestore.late) v(xdut.xcore.xrestore.lateb) v(xdut.xcore.xrestore.setarm) v(xdut.xcore.xrestore.rstarm) v(xdut.xcore.xrestore.downmid) v(xdut.xcore.xrestore.upmid) v(xdut.xcore.xpower.alive) v(xdut.xcore.xpower.mem) v(xdut.xcore.xpower.dip) v(xdut.xcore.xpower.dipmid) v(xdut.xcore.xpower.rise) v(xdut.xcore.xpower.rep) v(xdut.xcore.xpower.lift) i(vsup)
 setplot const
 print first second tstart tmax rise2 rise3 tstop > cycle.cfg
 .endc

@@ -6,12 +6,13 @@ vsup vdd 0 {vdd}
 hsense sense 0 vchg 1e12
 
 * second comparator, on a current cell of its own, biased where busy has
-* fallen to 80 % of VDD on the sweep, for the noise on busy
+* fallen to 80 % of VDD on the sweep, for the noise on busy, loaded by its
+* restorer held so that it does not snap busy
 xprobesource vdd 0 probeout probebias probenbias dls_isrc
 vprobeout probeout 0 0.2
 vprobe probe 0 dc 0 ac 1
 xprobe vdd 0 probebias probenbias probe pbusy pcmp dls_schmitt
-xprestore vdd 0 pbusy 0 ptck restorer
+xprestore vdd 0 pbusy vdd ptck restorer
 
 * start the probe at rest as well
 .nodeset v(pbusy)={vdd} v(pcmp)=0 v(ptck)=0

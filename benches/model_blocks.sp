@@ -14,10 +14,12 @@ xsource vdd 0 ramp bias nbias dls_isrc
 
 * Comparator on the same bias, loaded by its restorer. Its input steps to
 * 0.2 V, sweeps up to 0.4 V and down to 0.1 V at 0.3 V/s, near the ramp's
-* rate at ss, so that the trip adds little of the comparator's delay.
+* rate at ss, so that the trip adds little of the comparator's delay. The
+* restorer is held, so that it does not snap busy, and the loop bench gives
+* its share of the delay.
 vin in 0 pwl 0 0 2 0 2.05 0.2 2.717 0.4 3.717 0.1
 xcompare vdd 0 bias nbias in busy cmp dls_schmitt
-xrestore vdd 0 busy 0 tck restorer
+xrestore vdd 0 busy vdd tck restorer
 
 .include $ROOT/benches/model_loads.inc
 

@@ -12,12 +12,13 @@ vchg ramp 0 dc 0.1 ac 1
 xsource vdd 0 ramp bias nbias dls_isrc
 hsense sense 0 vchg 1e12
 
-* comparator on a current cell of its own, at the probe bias, with its restorer
+* comparator on a current cell of its own, at the probe bias, loaded by its
+* restorer, held so that it does not snap busy
 xprobesource vdd 0 probeout probebias probenbias dls_isrc
 vprobeout probeout 0 0.2
 vprobe probe 0 dc {probe} ac 1
 xprobe vdd 0 probebias probenbias probe pbusy pcmp dls_schmitt
-xprestore vdd 0 pbusy 0 ptck restorer
+xprestore vdd 0 pbusy vdd ptck restorer
 
 .control
 set num_threads=1

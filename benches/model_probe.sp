@@ -6,11 +6,12 @@
 * transient carries it along its resting branch instead.
 vsup vdd 0 {vdd}
 
-* comparator on a current cell of its own, with its restorer
+* comparator on a current cell of its own, loaded by its restorer
+* The restorer is held, because an armed one snaps busy to vss once it trips.
 xprobesource vdd 0 probeout probebias probenbias dls_isrc
 vprobeout probeout 0 0.2
 xprobe vdd 0 probebias probenbias probe pbusy pcmp dls_schmitt
-xprestore vdd 0 pbusy 0 ptck restorer
+xprestore vdd 0 pbusy vdd ptck restorer
 
 * Hold the input at 0.1 V for 2 s while the cells start, step it to start in
 * 0.5 s, then sweep it at 0.03 V/s, slow against the comparator's delay.

@@ -4,12 +4,14 @@
 vchg ramp 0 dc 0.1 ac 1 pwl 0 0.1 10m 0.1 15m 0 20m 0 220m 0.6
 xsource vdd 0 ramp bias nbias dls_isrc
 
-* Comparator on the same bias, with its restorer load. Its input rises at
+* Comparator on the same bias, loaded by its restorer. Its input rises at
 * 3 V/s, near the real ramp's rate at tt, so the trip includes about the
-* same delay as in the timer.
+* same delay as in the timer. The restorer is held, because an armed one
+* snaps busy to vss within nanoseconds of its trip, which the 50 us steps
+* of these sweeps cannot follow, and the thresholds are the comparator's own.
 vin in 0 pwl 0 0 20m 0 220m 0.6
 xcompare vdd 0 bias nbias in busy cmp dls_schmitt
-xrestore vdd 0 busy 0 tck restorer
+xrestore vdd 0 busy vdd tck restorer
 
 * Other loads of the ramp node: the bank at mid trim, the comparator input on
 * a current cell of its own, the reset switch off, the wire. The cell's

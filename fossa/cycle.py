@@ -20,19 +20,20 @@ NODES = {
     "nbias": "v(xdut.nbias)",
     "rst": f"v({CORE}.rst)",
     **{name: f"v({CORE}.xrestore.{name})"
-       for name in ("pt1", "pm1", "s1", "nm1", "pb1", "pm2", "s2", "nm2", "s3", "s4")},
-    **{name: f"v({CORE}.xpower.{name})" for name in ("alive", "mem", "dip", "dipmid", "rise")},
+       for name in ("s1", "s2", "late", "lateb", "setarm", "rstarm", "downmid", "upmid")},
+    **{name: f"v({CORE}.xpower.{name})"
+       for name in ("alive", "mem", "dip", "dipmid", "rise", "rep", "lift")},
 }
 SUPPLY = "i(vsup)"
 
 # list the nodes that switch once each way in a cycle
-SWITCHING = ("busy", "cmp", "tck", "rst", "s1", "s2", "s3", "s4")
+SWITCHING = ("busy", "cmp", "tck", "rst", "s1", "s2", "late", "lateb")
 
 # list the nodes that hold one level through the cycle
-STEADY = ("hold", "alive", "mem", "dip", "dipmid", "rise", "bias", "nbias")
+STEADY = ("hold", "alive", "mem", "dip", "dipmid", "rise", "rep", "lift", "bias", "nbias")
 
-# list the stack nodes, whose levels are only printed
-INNER = ("pt1", "pm1", "nm1", "pb1", "pm2", "nm2")
+# list the restorer's series nodes, whose levels are only printed
+INNER = ("setarm", "rstarm", "downmid", "upmid")
 
 
 def load(folder, end=None):
@@ -91,12 +92,6 @@ def tick_figures(record, vdd, pulse, next_rise):
     approach = measure.average_power(time, record["isup"], vdd, leaves[-1], next_rise)
     approach *= next_rise - leaves[-1]
 
-    # find the lowest s1 between the first tick's rise and s1 settling high
-    settles = measure.crossings(time, record["s1"], 0.9 * vdd, "rise")
-    settles = settles[(settles > pulse[0]) & (settles < pulse[1])]
-    end = settles[0] if len(settles) else pulse[1]
-    dip = float(window(record, pulse[0], end)["s1"].min())
-
     # find the rst pulse of the first tick
     rst_rises = measure.crossings(time, record["rst"], 0.5 * vdd, "rise")
     rst_falls = measure.crossings(time, record["rst"], 0.5 * vdd, "fall")
@@ -135,10 +130,70 @@ def tick_figures(record, vdd, pulse, next_rise):
         ("cmp_at_tick_v", compare),
         ("approach_us", 1e6 * (next_rise - leaves[-1])),
         ("approach_pj", 1e12 * approach),
-        ("s1_dip_v", dip),
         ("reset_us", 1e6 * (emptied[0] - pulse[0])),
         ("rst_high_us", 1e6 * (rst_fall - rst_rises[0])),
         ("busy_back_us", 1e6 * (back[0] - pulse[0])),
+    ]
+
+
+def single_crossing(record, name, level, direction, start, end):
+    """The one crossing of a node through level between start and end."""
+    found = measure.crossings(record["time"], record[name], level, direction)
+    found = found[(found >= start) & (found <= end)]
+    if len(found) != 1:
+        raise MeasureError(f"{name} crosses {level:.3g} V ({direction}) {len(found)} times "
+                           f"between {start:.9g} and {end:.9g} s, expected once")
+    return float(found[0])
+
+
+def span_values(record, name, start, end):
+    """A node's samples from start to end, with its values at both ends read between samples."""
+    time = record["time"]
+    inside = (time > start) & (time < end)
+    ends = np.interp([start, end], time, record[name])
+    return np.concatenate([ends[:1], record[name][inside], ends[1:]])
+
+
+def restorer_figures(record, vdd, pulse, next_rise):
+    """Figures of the restorer's latch and snaps around the first tick.
+
+    busy_at_fall_v: busy as tck falls through half VDD.
+    s1_held_min_v: lowest s1 over the middle half of the tck high time, where the latch holds it
+    on its own charge.
+    s1_rest_max_v: highest s1 over the middle half of the following low time, against its keeper.
+    snap_down_ns: s1 rising through half VDD to busy falling under 10 % of VDD.
+    down_margin_ns: busy under 10 % of VDD to lateb falling through half VDD.
+    snap_up_ns: s1 falling through half VDD to busy rising over 90 % of VDD.
+    up_margin_ns: busy over 90 % of VDD to lateb rising through half VDD.
+    A negative margin means that lateb ended a snap before busy reached its rail.
+    """
+    rise, fall = pulse
+    high_time, low_time = fall - rise, next_rise - fall
+    middle = rise + 0.5 * high_time
+    before, after = rise - 0.5 * high_time, fall + 0.5 * high_time
+    low, half, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+
+    # time the down snap and its end around the tck rise
+    set_time = single_crossing(record, "s1", half, "rise", before, middle)
+    down = single_crossing(record, "busy", low, "fall", before, middle)
+    down_end = single_crossing(record, "lateb", half, "fall", before, middle)
+
+    # time the up snap and its end around the tck fall
+    reset_time = single_crossing(record, "s1", half, "fall", middle, after)
+    up = single_crossing(record, "busy", high, "rise", middle, after)
+    up_end = single_crossing(record, "lateb", half, "rise", middle, after)
+
+    # read s1 away from its edges in both states
+    held = span_values(record, "s1", rise + 0.25 * high_time, fall - 0.25 * high_time).min()
+    rest = span_values(record, "s1", fall + 0.25 * low_time, next_rise - 0.25 * low_time).max()
+    return [
+        ("busy_at_fall_v", float(np.interp(fall, record["time"], record["busy"]))),
+        ("s1_held_min_v", float(held)),
+        ("s1_rest_max_v", float(rest)),
+        ("snap_down_ns", 1e9 * (down - set_time)),
+        ("down_margin_ns", 1e9 * (down_end - down)),
+        ("snap_up_ns", 1e9 * (up - reset_time)),
+        ("up_margin_ns", 1e9 * (up_end - up)),
     ]
 
 
@@ -191,6 +246,7 @@ def figures(folder):
         ("cycle_pj", 1e12 * energy),
         ("power_nw", 1e9 * energy / period),
         *tick_figures(record, vdd, first, second[0]),
+        *restorer_figures(record, vdd, first, second[0]),
         *node_figures(cycle, vdd),
     ]
 

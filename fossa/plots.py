@@ -18,7 +18,7 @@ PANELS = [
     ("ramp", ["ramp"]),
     ("comparator", ["busy", "cmp"]),
     ("output", ["tck", "hold", "rst"]),
-    ("restorer", ["s1", "s2", "s3", "s4", "pt1", "pb1"]),
+    ("restorer", ["s1", "s2", "late", "lateb"]),
     ("power-up hold", ["alive", "mem", "dip", "rise"]),
     ("current cell", ["bias", "nbias"]),
 ]
@@ -57,13 +57,16 @@ def spans(record, vdd):
     pad = 0.1 * (end - start)
     tick = (start - pad, end + pad)
 
-    # show the rising edge from s1 leaving vss until it has settled high
-    starts = measure.crossings(time, record["s1"], 0.1 * vdd, "rise")
-    starts = starts[(starts < rise) & (starts > start)]
-    settles = measure.crossings(time, record["s1"], 0.9 * vdd, "rise")
-    settles = settles[settles > rise]
-    low = starts[-1] if len(starts) else rise - 1e-6
-    high = settles[0] if len(settles) else rise + 1e-6
+    # Show the rising edge from the set of s1 until late and lateb have
+    # switched. s1 crawls up for microseconds before the set, so its 10 %
+    # crossing would hide the snap.
+    sets = measure.crossings(time, record["s1"], 0.5 * vdd, "rise")
+    sets = sets[(sets > start) & (sets < fall)]
+    late = measure.crossings(time, record["late"], 0.9 * vdd, "rise")
+    lateb = measure.crossings(time, record["lateb"], 0.1 * vdd, "fall")
+    settled = [found[0] for found in (late[late > rise], lateb[lateb > rise]) if len(found)]
+    low = min(sets[-1], rise) if len(sets) else rise - 1e-9
+    high = max(settled) if settled else rise + 1e-8
     pad = 0.3 * (high - low)
     edge = (low - pad, high + pad)
     return rise, [whole, tick, edge]

@@ -109,6 +109,7 @@ def osc(folder):
         ("rise_ns", rise * 1e9),
         ("fall_ns", fall * 1e9),
         ("power_nw", power * 1e9),
+        ("energy_pj", power * tick * 1e12),
         ("busy_min_v", busy_low),
     ]
 

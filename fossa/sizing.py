@@ -114,7 +114,7 @@ class Timer:
         restorer = {device.name: device for device in blocks["restorer"].devices}
         self.busy_cap = (wire_cap(blocks, "busy")
                          + sum(gate_cap(schmitt[name]) for name in ("xsw2p", "xsw2n"))
-                         + sum(gate_cap(restorer[name]) for name in ("xpa1", "xpb1", "xna1", "xnb1")))
+                         + sum(gate_cap(restorer[name]) for name in ("xsetin", "xrstin")))
 
     def unit_cap(self, cap_corner):
         area, growth = self.tab.area_cap(cap_corner)

@@ -1,41 +1,60 @@
 * output restorer
 .subckt restorer vdd vss in hold out
 
-* starved Schmitt front
-xtop1 pt1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at source, 8 nA at tt limits the crowbar
-xpa1 pm1 in pt1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.35, the shortest pfet that leaks under 1 pA
-xpb1 s1 in pm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa1
-xpf1 pb1 s1 pm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis, returns through the starver
-xna1 s1 in nm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnb1 nm1 in pb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnf1 pt1 s1 nm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis, fed through the starver
-xbot1 pb1 vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native at Vgs = 0 gives a flat 3 nA
+* The front is a latch on s1 whose set and reset branches are armed by a late
+* copy of tck: only the branch that the next edge needs can conduct, so busy
+* may crawl through mid-rail for milliseconds with no path from rail to rail.
+* Once s1 moves, it snaps busy to the far rail, which completes the
+* comparator's swing before tck moves and closes the loop in nanoseconds.
 
-* hold the front at rest
-xpark1 s1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outweighs the starved pull-up 100 times
+* set branch, armed while late and hold are low
+xseth sethold hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ disarms the set while the supply is held
+xseta setarm late sethold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens once tck is high
+xsetin s1 in setarm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips with busy about 0.6 V under vdd at tt
 
-* regenerative second stage
-* The feedback pair conducts from the rail while s1 crawls through this
-* stage, so it is kept long: at L = 1 it carried most of the 8 pC of a rising
-* edge at tt.
-xpa2 pm2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so s1 carries about 6 fF and crosses this stage fast
-xpb2 s2 s1 pm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa2
-xpf2 vss s2 pm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis, L = 2 halves the crowbar and still snaps at ss
-xna2 s2 s1 nm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa2
-xnb2 nm2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpa2
-xnf2 vdd s2 nm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpf2
+* reset branch, armed while late is high
+xrstin s1 in rstarm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips with busy near 0.3 V at tt
+xrsta rstarm late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens once tck is low
 
-* buffer pair
-* The drawn cell loads s2 with its track, and at ss s2 then rose over more
-* than 100 ns. Two small inverters restore the edge before the output.
-xbufap s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a light load on s2
-xbufan s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xbufbp s4 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output gates in a nanosecond at ss
-xbufbn s4 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* keeper and park on s1
+* While tck is low, s1 must stay low for the whole charging time against the
+* leakage of the disarmed set branch, so a native at Vgs = 0 limits its keeper
+* to nanoamps, which the armed branch overcomes within about 100 mV of busy.
+* While tck is high, s1 is held by its own capacitance for at most the high
+* time, 1.2 ms at ss, against femtoamps.
+xkeep s1 s2 keepmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+xkeeplim keepmid vss vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.23 nA at tt, 20 pA at ss, 2.4 nA at ff
+xpark s1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s1 low from t = 0
+
+* snap busy to the rails
+* The down path conducts from s1 rising until lateb falls, the up path from
+* s1 falling until lateb rises. Both gates on s1 are lvt, so the loop closes
+* within a few hundred millivolts of s1 at ss.
+xdowna in s1 downmid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties busy before tck rises
+xdownb downmid lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard, sets the leakage from busy at rest
+xupa in s1 upmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its leakage while tck is high adds to the comparator's pull-up
+xupb upmid lateb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard, sets the leakage into busy at rest
+
+* inverter on s1
+xinvp s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output gates in nanoseconds at ss
+xinvn s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.35 for leakage, as the pfet
 
 * output, low while hold is high
-xoutp out s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 fF of tck load in 1 ns at ss
-xoutn out s4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outweighs xoutp while the supply is still under the thresholds
+xoutp out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 fF of tck load in 1 ns at ss
+xoutn out s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outweighs xoutp while the supply is still under the thresholds
 xclamp out hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps tck at vss while the supply is too low for the chain
+
+* late copies of tck
+* Starved by L = 4 devices with their gates on the rails, they switch several
+* times slower than busy snaps, so a branch is armed and a snap ends only
+* once busy sits at its rail. Their inputs are fast, so they draw no crowbar.
+xlatep latep s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on s2
+xlateps late vss latep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the rise
+xlatens late vdd laten vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the fall
+xlaten laten s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on s2
+xlatebp latebp out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on tck
+xlatebps lateb vss latebp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the rise
+xlatebns lateb vdd latebn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starves the fall
+xlatebn latebn out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on tck
 
 .ends restorer

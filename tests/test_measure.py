@@ -400,8 +400,10 @@ def test_post_osc():
     assert figures["rise_ns"] == pytest.approx(26.0, rel=1e-3)
     assert figures["fall_ns"] == pytest.approx(40.0, rel=1e-3)
     assert figures["power_nw"] == pytest.approx(1.944, rel=1e-4)
+    assert figures["energy_pj"] == pytest.approx(1e3 * figures["power_nw"] / figures["freq_hz"], rel=1e-9)
+    assert figures["energy_pj"] == pytest.approx(194.4, rel=0.01)
     assert figures["busy_min_v"] == pytest.approx(-0.12, rel=1e-9)
-    assert set(figures) == {"freq_hz", "swing_pct", "rise_ns", "fall_ns", "power_nw", "busy_min_v"}
+    assert set(figures) == {"freq_hz", "swing_pct", "rise_ns", "fall_ns", "power_nw", "energy_pj", "busy_min_v"}
 
 
 def test_post_osc_skips_the_settle_pulse():

@@ -40,21 +40,46 @@ EMPTY = 100e-9
 RECOVER = 2e-6
 RST_LAG = 1e-6
 
-# comparator and restorer nodes, with times from the tck rise
+# comparator, with times from the tck rise
 APPROACH = 1.8e-3
 BUSY_LEAD = 100e-6
-BUSY_AT_TICK = 0.3
-BUSY_LOW = 0.12
-BUSY_BACK = 450e-6
-BUSY_RETURN = 50e-6
 CMP_LEAD = 1e-6
 CMP_AT_TICK = 0.6
 CMP_FALL = (500e-6, 900e-6)
-S1_LEAD = 20e-6
-S1_AT_TICK = 0.8
-S1_DIP = 0.65
-S1_SETTLED = 20e-6
-S4_PEAK = 1.83
+
+# busy around the snaps, with times from the tck rise or fall
+BUSY_TRIP = 1.0
+BUSY_AT_TICK = 0.06
+BUSY_LOW = -0.02
+BUSY_SETTLE = 20e-9
+BUSY_STILL = 20e-6
+BUSY_RETURN = 0.6
+BUSY_AT_FALL = 1.2
+
+# restorer latch, with times from the tck rise or fall
+SET_LEAD = 1.0e-9
+SNAP_DOWN = 0.6e-9
+RESET_LEAD = 0.9e-9
+SNAP_UP = 1.8e-9
+S1_CRAWL = 100e-6
+S1_TRIP = 0.3
+S1_TOP = 1.82
+S1_SETTLED = 10e-9
+S1_HELD = 1.75
+S1_PEAK = 1.86
+S1_RETURN = 20e-6
+S1_TAIL = 0.02
+S1_REST = 4e-3
+S2_LEAD = 0.5e-9
+S2_EDGE = 1e-9
+
+# late copies of tck, with half-VDD crossings from the tck rise or fall
+LATE_DELAY = (5e-9, 1e-9)
+LATEB_DELAY = (1.2e-9, 6e-9)
+LATE_EDGE = 4e-9
+LATE_DIP = -0.18
+LATE_PEAK = 2.15
+LATEB_DIP = -0.17
 
 # supply current
 STATIC_CURRENT = 60e-12
@@ -63,24 +88,27 @@ TICK_CHARGE = 4e-12
 # nodes that hold one level, and the kick that bias and nbias take at each tick
 LEVELS = {
     "v(xdut.hold)": 0.0, "v(xdut.bias)": 1.28, "v(xdut.nbias)": 0.165,
-    "v(xdut.xcore.xrestore.pt1)": 1.8, "v(xdut.xcore.xrestore.pm1)": 1.79,
-    "v(xdut.xcore.xrestore.nm1)": 0.01, "v(xdut.xcore.xrestore.pb1)": 0.62,
-    "v(xdut.xcore.xrestore.pm2)": 1.21, "v(xdut.xcore.xrestore.nm2)": 0.33,
+    "v(xdut.xcore.xrestore.setarm)": 1.8, "v(xdut.xcore.xrestore.rstarm)": 0.01,
+    "v(xdut.xcore.xrestore.downmid)": 0.0, "v(xdut.xcore.xrestore.upmid)": 1.79,
     "v(xdut.xcore.xpower.alive)": 1.8, "v(xdut.xcore.xpower.mem)": 1.59,
     "v(xdut.xcore.xpower.dip)": 0.0, "v(xdut.xcore.xpower.dipmid)": 0.0,
-    "v(xdut.xcore.xpower.rise)": 0.035,
+    "v(xdut.xcore.xpower.rise)": 0.035, "v(xdut.xcore.xpower.rep)": 1.801,
+    "v(xdut.xcore.xpower.lift)": 1.777,
 }
 KICKS = {"v(xdut.bias)": -4e-3, "v(xdut.nbias)": 3e-3}
+
+# start levels other than vss
+START = {"v(xdut.busy)": VDD, "v(xdut.xcore.xrestore.s2)": VDD, "v(xdut.xcore.xrestore.lateb)": VDD}
 
 # column order of the deck's wrdata line
 COLUMNS = [
     "v(xdut.ramp)", "v(xdut.busy)", "v(xdut.xcore.cmp)", "v(tck)", "v(xdut.hold)", "v(xdut.bias)",
-    "v(xdut.nbias)", "v(xdut.xcore.rst)", "v(xdut.xcore.xrestore.pt1)", "v(xdut.xcore.xrestore.pm1)",
-    "v(xdut.xcore.xrestore.s1)", "v(xdut.xcore.xrestore.nm1)", "v(xdut.xcore.xrestore.pb1)",
-    "v(xdut.xcore.xrestore.pm2)", "v(xdut.xcore.xrestore.s2)", "v(xdut.xcore.xrestore.nm2)",
-    "v(xdut.xcore.xrestore.s3)", "v(xdut.xcore.xrestore.s4)", "v(xdut.xcore.xpower.alive)",
-    "v(xdut.xcore.xpower.mem)", "v(xdut.xcore.xpower.dip)", "v(xdut.xcore.xpower.dipmid)",
-    "v(xdut.xcore.xpower.rise)", "i(vsup)",
+    "v(xdut.nbias)", "v(xdut.xcore.rst)", "v(xdut.xcore.xrestore.s1)", "v(xdut.xcore.xrestore.s2)",
+    "v(xdut.xcore.xrestore.late)", "v(xdut.xcore.xrestore.lateb)", "v(xdut.xcore.xrestore.setarm)",
+    "v(xdut.xcore.xrestore.rstarm)", "v(xdut.xcore.xrestore.downmid)", "v(xdut.xcore.xrestore.upmid)",
+    "v(xdut.xcore.xpower.alive)", "v(xdut.xcore.xpower.mem)", "v(xdut.xcore.xpower.dip)",
+    "v(xdut.xcore.xpower.dipmid)", "v(xdut.xcore.xpower.rise)", "v(xdut.xcore.xpower.rep)",
+    "v(xdut.xcore.xpower.lift)", "i(vsup)",
 ]
 
 # samples inside every tck edge, as a simulator that resolves the edge gives
@@ -103,36 +131,54 @@ def tstop(edges):
     return TICKS[1] + HIGHS[1] + 0.4 * fall_ramp + 0.1 * SETTLED
 
 
-def tick_corners(tick, high, rise, fall, next_tick):
+def tick_corners(tick, high, rise, fall, next_tick, lateb_delay=LATEB_DELAY):
     """Corners of every switching node and the supply current around one tick."""
     up, down = rise / 0.8, fall / 0.8
     top = tick + 0.5 * up
+    drop = tick + high
     released = rst_fall(tick, high)
     peak = VH + OVERSHOOT
     charging = slope(tick, high, next_tick)
+    half = 0.5 * VDD
+    late_rise, late_fall = LATE_DELAY
+    lateb_fall, lateb_rise = lateb_delay
     return {
-        "v(tck)": [(tick - 0.5 * up, 0.0), (top, VDD), (tick + high - 0.5 * down, VDD),
-                   (tick + high + 0.5 * down, 0.0)],
+        "v(tck)": [(tick - 0.5 * up, 0.0), (top, VDD), (drop - 0.5 * down, VDD),
+                   (drop + 0.5 * down, 0.0)],
         "v(xdut.xcore.rst)": [(tick - 0.5 * up, 0.0), (top, VDD), (released - 0.5 * down, VDD),
                               (released + 0.5 * down, 0.0)],
         "v(xdut.ramp)": [(tick, VH), (top, peak), (tick + RESET, 0.1 * peak), (tick + EMPTY, 0.0),
                          (released - 0.5 * down, 0.0), (released + 0.5 * down, V0_LOWEST),
                          (released + RECOVER, V0 + charging * RECOVER)],
         "v(xdut.busy)": [(tick - APPROACH - BUSY_LEAD, VDD), (tick - APPROACH, 0.9 * VDD),
-                         (tick, BUSY_AT_TICK), (top, BUSY_LOW),
-                         (tick + BUSY_BACK - BUSY_RETURN, BUSY_LOW), (tick + BUSY_BACK, 0.9 * VDD),
-                         (tick + CMP_FALL[0], VDD)],
+                         (tick - SET_LEAD, BUSY_TRIP), (tick - SET_LEAD + SNAP_DOWN, 0.1 * VDD),
+                         (tick, BUSY_AT_TICK), (tick + BUSY_SETTLE, BUSY_LOW),
+                         (tick + BUSY_STILL, BUSY_LOW), (drop - RESET_LEAD, BUSY_RETURN),
+                         (drop, BUSY_AT_FALL), (drop - RESET_LEAD + SNAP_UP, 0.9 * VDD),
+                         (drop + BUSY_SETTLE, VDD)],
         "v(xdut.xcore.cmp)": [(tick - CMP_LEAD, 0.0), (tick, CMP_AT_TICK), (top, VDD),
                               (tick + CMP_FALL[0], VDD), (tick + CMP_FALL[1], 0.0)],
-        "v(xdut.xcore.xrestore.s1)": [(tick - S1_LEAD, 0.0), (tick, S1_AT_TICK), (top, S1_DIP),
-                                      (tick + S1_SETTLED, VDD), (tick + CMP_FALL[0], VDD),
-                                      (tick + CMP_FALL[1], 0.0)],
-        "v(xdut.xcore.xrestore.s2)": [(top, 0.0), (tick + EMPTY, VDD),
-                                      (tick + BUSY_BACK - BUSY_RETURN, VDD), (tick + BUSY_BACK, 0.0)],
-        "v(xdut.xcore.xrestore.s3)": [(tick, 0.0), (tick + RESET, VDD), (released - 0.5 * down, VDD),
-                                      (released + 0.5 * down, 0.0)],
-        "v(xdut.xcore.xrestore.s4)": [(tick - 0.5 * up, 0.0), (top, S4_PEAK), (tick + EMPTY, VDD),
-                                      (tick + high - 0.5 * down, VDD), (tick + high + 0.5 * down, 0.0)],
+        "v(xdut.xcore.xrestore.s1)": [(tick - S1_CRAWL, 0.0), (tick - 2.0 * SET_LEAD, S1_TRIP),
+                                      (tick - SET_LEAD, half), (tick + S1_SETTLED, S1_TOP),
+                                      (tick + 0.5 * high, S1_HELD), (drop - S1_RETURN, S1_PEAK),
+                                      (drop - RESET_LEAD, half), (drop + S1_SETTLED, S1_TAIL),
+                                      (drop + 100 * S1_SETTLED, 0.0),
+                                      (drop + 0.5 * (next_tick - drop), S1_REST),
+                                      (drop + 0.5 * (next_tick - drop) + 1e-3, 0.0)],
+        "v(xdut.xcore.xrestore.s2)": [(tick - S2_LEAD - 0.5 * S2_EDGE, VDD),
+                                      (tick - S2_LEAD + 0.5 * S2_EDGE, 0.0),
+                                      (drop - S2_LEAD - 0.5 * S2_EDGE, 0.0),
+                                      (drop - S2_LEAD + 0.5 * S2_EDGE, VDD)],
+        "v(xdut.xcore.xrestore.late)": [(tick - SET_LEAD, 0.0), (tick, LATE_DIP),
+                                        (tick + late_rise - 0.5 * LATE_EDGE, 0.0),
+                                        (tick + late_rise + 0.5 * LATE_EDGE, VDD),
+                                        (drop - RESET_LEAD, VDD), (drop, LATE_PEAK),
+                                        (drop + late_fall, half), (drop + late_fall + LATE_EDGE, 0.0)],
+        "v(xdut.xcore.xrestore.lateb)": [(tick + lateb_fall - 0.5 * LATE_EDGE, VDD),
+                                         (tick + lateb_fall + 0.5 * LATE_EDGE, 0.0),
+                                         (drop - RESET_LEAD, 0.0), (drop, LATEB_DIP),
+                                         (drop + lateb_rise - 0.5 * LATE_EDGE, 0.0),
+                                         (drop + lateb_rise + 0.5 * LATE_EDGE, VDD)],
         "i(vsup)": [(top, -STATIC_CURRENT),
                     (tick + RESET, -STATIC_CURRENT - 2.0 * TICK_CHARGE / (tick + EMPTY - top)),
                     (tick + EMPTY, -STATIC_CURRENT)],
@@ -147,14 +193,15 @@ def edge_samples(tick, high, rise, fall):
     return np.concatenate([tick - 0.5 * up + up * share, tick + high - 0.5 * down + down * share])
 
 
-def cycle_columns(edges=((RISE, FALL), (RISE, FALL)), stop=None):
+def cycle_columns(edges=((RISE, FALL), (RISE, FALL)), stop=None, lateb_delay=LATEB_DELAY):
     """Record columns of two ticks, with (rise, fall) 10-90 % times per tick.
 
     Every node is piecewise linear and sampled at its own corners, inside the
     tck edges and on a coarse grid, so a linear reading of the record is exact.
+    Corners after the end of the record are dropped.
     """
     end = tstop(edges)
-    corners = {name: [(TSTART, VDD if name == "v(xdut.busy)" else 0.0)] for name in COLUMNS}
+    corners = {name: [(TSTART, START.get(name, 0.0))] for name in COLUMNS}
     corners["i(vsup)"] = [(TSTART, -STATIC_CURRENT)]
     for name, level in LEVELS.items():
         corners[name] = [(TSTART, level)]
@@ -168,8 +215,8 @@ def cycle_columns(edges=((RISE, FALL), (RISE, FALL)), stop=None):
     for index, (tick, high) in enumerate(zip(TICKS, HIGHS)):
         rise, fall = edges[index]
         following = TICKS[index + 1] if index + 1 < len(TICKS) else tick + PERIOD
-        for name, points in tick_corners(tick, high, rise, fall, following).items():
-            corners[name] += points
+        for name, points in tick_corners(tick, high, rise, fall, following, lateb_delay).items():
+            corners[name] += [point for point in points if point[0] < end]
         inner.append(edge_samples(tick, high, rise, fall))
 
     # end every node on its last level, and the ramp on its charging line
@@ -178,9 +225,10 @@ def cycle_columns(edges=((RISE, FALL), (RISE, FALL)), stop=None):
     released = rst_fall(TICKS[1], HIGHS[1])
     corners["v(xdut.ramp)"][-1] = (end, V0 + slope(TICKS[1], HIGHS[1], TICKS[1] + PERIOD) * (end - released))
 
-    # Gather the sample times. Grid samples are kept 1 us clear of every corner,
-    # so that no two rows print the same time.
-    corner_times = np.unique([time for points in corners.values() for time, _ in points])
+    # Gather the sample times. Corners that differ only in rounding are merged
+    # and grid samples are kept 1 us clear of every corner, so that no two rows
+    # print the same time.
+    corner_times = np.unique(np.round([time for points in corners.values() for time, _ in points], 15))
     grid = np.arange(TSTART, end, GRID)
     distance = np.abs(grid[:, None] - corner_times[None, :]).min(axis=1)
     times = np.union1d(np.union1d(corner_times, np.concatenate(inner)), grid[distance > 1e-6])

@@ -565,3 +565,50 @@ The first model bench measured the timer with the osc deck. At ss, 1.8 V,
 cap of that deck, and the run ended with one period. Only the frequency is
 compared, so the model bench runs its own timer deck with the step capped at
 1/4000 of the model's period.
+
+## Third cut: restorer without crowbar
+
+The starved Schmitt front is replaced by a latch on s1 whose branches are
+armed by late copies of tck and which snaps busy to the far rail once it
+moves. The schematic runs below used a scratch configuration with every leaf
+on its own supply over one settled cycle (the energy bench's arrangement).
+
+### Snap ended before busy reached the rail
+
+The first armed latch gated both snap paths on s1 with standard devices and
+starved its late copies of tck with L = 2 devices. At ss the return's snap
+ended with busy at 0.94 V of 1.4 V, because the late copy rose while s1 was
+still at 0.34 V. The set branch was then armed with busy mid-rail, and with
+L = 8 starvers the lvt down path, still half on through s1, dragged busy back
+to 1.15 V. Both gates on s1 in the snap paths are now lvt, which closes the
+loop within a few hundred millivolts of s1, and the late copies are starved by
+L = 4 devices. At tt, ss, ff, sf and fs busy now ends each snap at its rail
+and sits within 6 % of VDD of vss when tck rises (0.11 V at ff).
+
+### Snapped busy in the threshold sweeps
+
+The jitter bench's threshold sweep, with the restorer armed as its load,
+stopped with "timestep too small" at the first trip, because the snap takes a
+nanosecond and the sweep's step cap is 50 us. The sweeps and the noise decks
+(jitter, spread and model benches) now hold the restorer with hold at vdd,
+which parks s1, disarms the set branch and opens both snap paths, so the
+thresholds are the comparator's own. The switching loop of the model bench
+and every timer bench keep the restorer armed.
+
+### Block bench drove busy through 100 kOhm
+
+The restorer's block bench fed its input through 100 kOhm. An armed restorer
+snaps that input, and against such a source the snap fails half-way and the
+latch trips again as soon as its late copy arms the other branch, so the run
+at ff did not finish in 12 minutes. The input is now a 15 fF node fed through
+100 MOhm, at most 18 nA, weak against the snap as the comparator's pull-up is.
+
+### Cell too wide for the column
+
+The first armed restorer, with a second keeper, two more buffer stages and
+L = 8 starvers, drew 71.8 um wide against 34 um free in the right-hand
+column. The pull-up keeper (a native at Vgs = 0 on its source) carried only
+1.4 pA at mid-rail at tt and did nothing that s1's own capacitance does not
+do for the length of a high time, so it is gone, as are the two buffer
+stages, whose job a wider first inverter does. The cell is now 43.7 um wide
+and sits left of the lanes above the ramp bank.
