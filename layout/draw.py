@@ -685,38 +685,44 @@ def reset_sw(library):
 
 # track orders and pfet row shifts that keep every pfet vertical clear of
 # the nfet verticals beside it
-TRACKS_RESTORER = ["nm1", "hold", "nm2", "out", "in", "s1", "s4", "vdd", "pb1", "s3", "pt1", "s2", "pm1", "pm2", "vss"]
-SHIFT_RESTORER = 0.5
+TRACKS_RESTORER = ["downmid", "keepmid", "lateb", "latebn", "latebp", "laten", "rstarm", "upmid", "vdd", "late", "latep", "out", "s2", "in", "hold", "keephighmid", "s1", "setarm", "sethold", "upmid2", "vss"]
+SHIFT_RESTORER = 0.05
 TRACKS_HOLD = ["rise", "dip", "dipmid", "hold", "vdd", "mem", "bias", "alive"]
 SHIFT_HOLD = 0.0
 
 
 def restorer(library):
     pfets = [
-        ("pfet_01v8_lvt", 2.0, 0.35, "vdd", "vdd", "pt1"),
-        ("pfet_01v8", 0.42, 0.35, "pt1", "in", "pm1"),
-        ("pfet_01v8", 0.42, 0.35, "pm1", "in", "s1"),
-        ("pfet_01v8", 0.42, 0.35, "pm1", "s1", "pb1"),
-        ("pfet_01v8", 0.42, 0.5, "vdd", "s1", "pm2"),
-        ("pfet_01v8", 0.42, 0.5, "pm2", "s1", "s2"),
-        ("pfet_01v8", 0.42, 2.0, "pm2", "s2", "vss"),
-        ("pfet_01v8", 0.42, 0.35, "vdd", "s2", "s3"),
-        ("pfet_01v8", 0.84, 0.35, "vdd", "s3", "s4"),
-        ("pfet_01v8", 0.84, 0.35, "vdd", "s4", "out"),
+        ("pfet_01v8", 0.42, 0.35, "vdd", "hold", "sethold"),
+        ("pfet_01v8", 0.42, 0.35, "sethold", "late", "setarm"),
+        ("pfet_01v8", 0.42, 0.5, "setarm", "in", "s1"),
+        ("pfet_01v8_lvt", 0.42, 1.0, "upmid", "s1", "upmid2"),
+        ("pfet_01v8_lvt", 0.42, 1.0, "upmid2", "s1", "in"),
+        ("pfet_01v8", 0.42, 0.5, "vdd", "lateb", "upmid"),
+        ("pfet_01v8_lvt", 0.84, 1.0, "vdd", "vdd", "keephighmid"),
+        ("pfet_01v8", 0.42, 0.5, "keephighmid", "s2", "s1"),
+        ("pfet_01v8", 0.84, 0.35, "vdd", "s1", "s2"),
+        ("pfet_01v8", 0.84, 0.35, "vdd", "s2", "out"),
+        ("pfet_01v8", 0.42, 0.5, "vdd", "s2", "latep"),
+        ("pfet_01v8", 0.42, 4.0, "latep", "vss", "late"),
+        ("pfet_01v8", 0.42, 0.5, "vdd", "out", "latebp"),
+        ("pfet_01v8", 0.42, 4.0, "latebp", "vss", "lateb"),
     ]
     nfets = [
-        ("nfet_01v8", 0.42, 0.15, "nm1", "in", "s1"),
-        ("nfet_01v8", 0.42, 0.15, "pb1", "in", "nm1"),
-        ("nfet_01v8", 0.42, 0.15, "nm1", "s1", "pt1"),
-        ("nfet_01v8", 0.42, 0.15, "vss", "hold", "s1"),
-        ("nfet_01v8", 0.42, 0.5, "nm2", "s1", "s2"),
-        ("nfet_01v8", 0.42, 0.5, "vss", "s1", "nm2"),
-        ("nfet_01v8", 0.42, 2.0, "nm2", "s2", "vdd"),
-        ("nfet_01v8", 0.42, 0.15, "vss", "s2", "s3"),
-        ("nfet_01v8", 0.42, 0.15, "vss", "s3", "s4"),
-        ("nfet_01v8", 1.0, 0.15, "vss", "s4", "out"),
+        ("nfet_01v8", 0.42, 0.5, "rstarm", "in", "s1"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "late", "rstarm"),
+        ("nfet_01v8", 0.42, 0.5, "keepmid", "s2", "s1"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "hold", "s1"),
+        ("nfet_01v8_lvt", 0.42, 0.5, "downmid", "s1", "in"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "lateb", "downmid"),
+        ("nfet_01v8", 0.42, 0.35, "vss", "s1", "s2"),
+        ("nfet_01v8", 1.0, 0.5, "vss", "s2", "out"),
         ("nfet_01v8", 2.0, 0.15, "vss", "hold", "out"),
-        ("nfet_05v0_nvt", 1.0, 2.0, "vss", "vss", "pb1"),
+        ("nfet_01v8", 0.42, 4.0, "laten", "vdd", "late"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "s2", "laten"),
+        ("nfet_01v8", 0.42, 4.0, "latebn", "vdd", "lateb"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "out", "latebn"),
+        ("nfet_05v0_nvt", 0.42, 4.0, "vss", "vss", "keepmid"),
     ]
     tracks = TRACKS_RESTORER
     rows = RowCell(library, "restorer", pfets, nfets, tracks, shift=SHIFT_RESTORER)
@@ -761,7 +767,7 @@ PLACES = {
     "dls_schmitt": (50.0, 2.0),
     "dls_isrc": (50.0, 25.0),
     "reset_sw": (50.0, 55.0),
-    "restorer": (50.0, 75.0),
+    "restorer": (-1.0, 70.0),
 }
 VSS_RAIL, VDD_RAIL = 44.6, 47.8
 # met3 lanes in the gap and right of the column, met4 across the cells
