@@ -4,12 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim tables sizing gds routing test pytest signoff own blocks tolerance enable ramps model mismatch sweeps cycle trim-drawn ramps-drawn points-drawn lowvdd-drawn clean
+.PHONY: all sim tables sizing gds core-png routing test pytest signoff own blocks tolerance enable ramps sag model mismatch sweeps cycle trim-drawn ramps-drawn points-drawn lowvdd-drawn energy clean
 
 all: test
 
 # the timer at typical: frequency, power and edges
-sim:
+sim: gds
 	$(SIGNOFF) sim signoff/fossa_tick.toml osc --corner tt --out build/sim
 
 # device tables at the three corners, then the sizes they give
@@ -22,6 +22,10 @@ sizing: tables
 # the drawn core, every leaf and the top in build/gds
 gds:
 	$(PYTHON) layout/draw.py --out build/gds
+
+# picture of the drawn core for the README and the datasheet
+core-png: gds
+	$(PYTHON) layout/plot.py build/gds/fossa_core.gds doc/core.png
 
 # top-level wire loads of the drawn core, for ip/fossa_tick.sp
 routing: gds
@@ -56,12 +60,16 @@ tolerance enable:
 ramps:
 	$(OWN) ramps dip --out build/own/ramps
 
+# supply sags before a tick, at every level and length of the row
+sag:
+	$(OWN) sag --out build/own/sag
+
 # long sweeps, outside CI: the model bench at the three corners, 200
 # mismatch samples of the spread bench, then the model's tables and plot
-model:
+model: gds
 	$(SIGNOFF) sim signoff/fossa_tick.toml model --corner tt,ss,ff -j 3 --out build/model
 
-mismatch:
+mismatch: gds
 	$(SIGNOFF) sim signoff/fossa_tick.toml spread --corner tt --samples 200 -j 2 --out build/spread200
 
 sweeps: model mismatch trim-drawn
@@ -91,8 +99,13 @@ points-drawn: gds
 lowvdd-drawn: gds
 	$(DRAWN) osc --corner $(LOWVDD) --out build/drawn/lowvdd
 
+# energy of a settled cycle on the extracted leaves, at the locked corners,
+# the supply ends at typical and the crossings
+energy: gds
+	$(SIGNOFF) sim benches/drawn.toml energy --corner tt,ss,ff,tt_v14,tt_v195,ss_hot_high,ff_hot_low,sf,fs,ss_cap_low,ff_cap_high -j 3 --out build/energy/drawn
+
 # one settled cycle of the inner nodes at tt, ss and ff, and its picture
-cycle:
+cycle: gds
 	$(SIGNOFF) sim benches/cycle.toml cycle -j 2 --out build/cycle/run
 	$(PYTHON) -m fossa.plots cycle build/cycle/run/spec/cycle/tt doc/cycle.png
 

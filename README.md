@@ -83,6 +83,13 @@ runs at 8.357 Hz at tt, 0.7749 Hz at ss and 119.8 Hz at ff in
 The reset leakage, mismatch and jitter benches instantiate the leaves
 directly, so their extracted figures are judged on the layouts alone.
 
+The extracted column is CI's run, recorded before the power-up hold's second
+slew copy was drawn. On the current layout the same benches print 0.4376 nW
+(`make sim`) and 0.9547 % (`signoff sim signoff/fossa_tick.toml supply
+--corner tt`). The datasheet's power and supply tables come from the later
+run of `make points-drawn`, so they read 0.438 nW, and 0.96 % where that run
+records 0.955 %.
+
 The jitter figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The drawn core as a whole (DRC, LVS and the extracted core
 running free) is checked by `signoff run signoff/fossa_core.toml`, and each
@@ -139,15 +146,18 @@ and its logic fault do not apply.
 |---|---|
 | `make sim` | the timer at typical: frequency, power and edges |
 | `make gds` | draws every leaf and the core into build/gds |
+| `make core-png` | draws the core, then its picture doc/core.png |
 | `make routing` | the core's top-level wire loads from its extraction, for ip/fossa_tick.sp |
 | `make tables` | cell and device tables at 29 process, supply and temperature points |
 | `make sizing` | the span of each candidate current cell, every switching ratio and the size rules |
 | `make test` | pytest, then `signoff run` on every configuration |
 | `make own` | the project's own rows through benches/own.toml (block runs, tolerance, enable, ramps, dip, trim) |
+| `make sag` | the supply sag row through benches/own.toml, at every level and length at tt and ff |
 | `make model` | the model bench at tt, ss and ff, with each corner's parameter file in build/model |
 | `make mismatch` | 200 mismatch samples of the spread bench |
 | `make sweeps` | the model's sweeps, error split and trim residuals into doc/model_sweeps.md, doc/trim_samples.csv and the plots |
 | `make trim-drawn`, `ramps-drawn`, `points-drawn`, `lowvdd-drawn` | the long sweeps on the extracted layout through benches/drawn.toml (doc/sweeps.md) |
+| `make energy` | the energy of a settled cycle on the extracted layout through benches/drawn.toml, at the locked corners, both supply ends at typical and the crossings |
 | `make cycle` | one settled cycle of the inner nodes at tt, ss and ff, and doc/cycle.png |
 
 Set `OWN_CORNERS=tt,ss,...` to run the own rows at chosen corners of

@@ -55,6 +55,14 @@ and ff (1.95 V, 70 C, res and cap low).
 | Mismatch, sigma over mean, 50 samples | 4.63 % | | | extracted, `signoff run` (spread) |
 | Mismatch, sigma over mean, 200 samples | 5.52 % | | | extracted, `make mismatch` |
 
+The supply change at tt reads 0.95 % in the README and 0.96 % here. Both
+come from the same supply bench on the same extracted leaves, in two runs.
+The README's figure is CI's run (`signoff run signoff/fossa_tick.toml`). The
+figure here is the run of `make points-drawn`, which "Sweeps on the extracted
+layout" (section "Frequency over supply and temperature") records to three
+digits as 0.955 %. `signoff sim signoff/fossa_tick.toml supply --corner tt`
+prints 0.9547 % on the current layout, so the two differ only in rounding.
+
 The frequency is not compensated in temperature. It rises about 38 times
 from 0 to 70 C at tt, because the current cell's super-cutoff current does.
 The supply change stays small because VH and the current both sit almost
@@ -101,11 +109,11 @@ temperature and noise move a trimmed part as much as an untrimmed one.
 | Supply, 1.4 to 1.95 V | -1.8 % to +1.1 % | the same |
 | Temperature, 0 to 70 C | -80.6 % to +662 % | the same |
 | Mismatch, sigma over mean (largest) | 5.39 % (21.0 %) | 3.59 % (6.59 %) |
+| Noise, cycle rms (estimate from .noise) | 0.052 % | 0.052 % |
 
 The mismatch figure before trim counts the delays tup and thi, which do not
 spread, so it sits under the 5.52 % that the spread bench gives for the ramp
 time alone.
-| Noise, cycle rms (estimate from .noise) | 0.052 % | 0.052 % |
 
 The trim steps are 12 to 21 % apart at the low codes and 5 to 10 % at the
 high codes, so a typical part trims to within 5 % of 10 Hz only where a code
@@ -168,10 +176,15 @@ bench):
 | 1.8 V | 0.438 nW | not measured | 3.01 nW |
 | 1.95 V | 0.801 nW | 3.49 nW | 4.10 nW |
 
-The specification's power row holds at tt, 1.8 V: 0.437 nW against 10 nW
-(`signoff run`, extracted). The energy per cycle at tt, 1.8 V is 52 pJ
-extracted (0.437 nW at 8.387 Hz) and 19 pJ on the schematic, against a design
-target of 30 pJ. At ss it is 270 pJ a cycle (1.4 V) and at ff 34 pJ (1.95 V).
+The specification's power row holds at tt, 1.8 V: 0.437 nW against 10 nW in
+CI's run (`signoff run signoff/fossa_tick.toml`, osc bench, extracted), which
+the README gives too. That run was recorded before the power-up hold's second
+slew copy was drawn. The table above comes from the later run of
+`make points-drawn` on the current layout, which gives 0.438 nW at the same
+point, and the osc bench of CI's configuration at tt now prints 0.4376 nW
+(`make sim`). The energy per cycle at tt, 1.8 V is 52 pJ extracted (0.437 nW
+at 8.387 Hz, CI's run) and 19 pJ on the schematic, against a design target of
+30 pJ. At ss it is 270 pJ a cycle (1.4 V) and at ff 34 pJ (1.95 V).
 Most of the energy at ss flows while the restorer's front crawls through its
 trip (design failures, "Restorer front at ss and sf"), and at higher supply
 the same front conducts longer, which is why the power rises with VDD at a
