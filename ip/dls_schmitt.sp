@@ -22,6 +22,9 @@ xwide2 wide in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.609 as=0.609 pd=4.
 xsw2p top2 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns on about 0.5 V under vdd
 xsrc2 cmp bias top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xhold, cmp rises in tens of us
 xsw2n cmp busy foot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only
+* Pull cmp down at once when the restorer snaps busy back to vdd, so the
+* regeneration path lets go of busy before the restorer's set branch re-arms.
+xclr2 cmp busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while busy is snapped low, a small gate on busy
 xsnk2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four foot units down, outweighs the drain leakage of xsrc2
 
 .ends dls_schmitt

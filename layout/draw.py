@@ -646,6 +646,7 @@ def dls_schmitt(library):
         ("nfet_01v8", 2.1, 1.0, "vss", "in", "wide"),
         ("nfet_01v8", 2.1, 1.0, "vss", "in", "wide"),
         ("nfet_01v8", 0.42, 0.5, "foot2", "busy", "cmp"),
+        ("nfet_01v8", 0.42, 1.0, "vss", "busy", "cmp"),
         ("nfet_01v8", 4.0, 4.0, "vss", "nbias", "foot2"),
     ]
     tracks = ["in", "mid", "wide", "foot2", "nbias", "cmp", "busy", "top2", "bias"]
@@ -656,22 +657,24 @@ def dls_schmitt(library):
 
 def reset_sw(library):
     pfets = [
-        ("pfet_01v8", 1.0, 0.15, "vdd", "en", "clr"),
-        ("pfet_01v8", 1.0, 0.15, "clr", "rstb", "ensb"),
-        ("pfet_01v8", 0.42, 1.0, "vdd", "ens", "ensb"),
-        ("pfet_01v8", 0.42, 4.0, "vdd", "ensb", "ens"),
-        ("pfet_01v8", 0.42, 0.5, "vdd", "ensb", "norm"),
+        ("pfet_01v8", 1.0, 0.35, "ensb", "rstb", "clr"),
         ("pfet_01v8", 0.42, 0.5, "norm", "tck", "norh"),
+        ("pfet_01v8", 0.42, 0.5, "norm", "ensb", "vdd"),
+        ("pfet_01v8", 1.0, 0.5, "rst", "rstb", "vdd"),
+        ("pfet_01v8", 1.0, 0.35, "vdd", "en", "clr"),
+        ("pfet_01v8", 0.42, 4.0, "vdd", "ensb", "ens"),
+        ("pfet_01v8", 0.42, 1.0, "vdd", "ens", "ensb"),
         ("pfet_01v8", 0.42, 0.5, "norh", "hold", "rstb"),
-        ("pfet_01v8", 1.0, 0.5, "vdd", "rstb", "rst"),
         ("pfet_01v8", 0.42, 1.0, "vdd", "rst", "mid"),
     ]
     nfets = [
-        ("nfet_01v8", 1.0, 0.5, "vss", "en", "ensb"),
-        ("nfet_01v8", 0.42, 8.0, "vss", "ens", "ensb"),
-        ("nfet_01v8", 1.0, 0.5, "vss", "ensb", "ens"),
-        ("nfet_01v8", 0.42, 0.5, "vss", "ensb", "rstb"),
+        ("nfet_01v8", 2.0, 0.6, "vss", "tck", "vss"),
         ("nfet_01v8", 0.42, 0.5, "vss", "tck", "rstb"),
+        ("nfet_01v8", 0.42, 0.5, "vss", "ensb", "rstb"),
+        ("nfet_01v8_lvt", 2.0, 0.5, "tck", "hold", "vss"),
+        ("nfet_01v8", 0.42, 4.0, "vss", "ens", "ensb"),
+        ("nfet_01v8", 1.0, 0.5, "vss", "ensb", "ens"),
+        ("nfet_01v8", 1.0, 0.5, "ensb", "en", "vss"),
         ("nfet_01v8", 0.42, 0.5, "vss", "hold", "rstb"),
         ("nfet_01v8", 0.42, 0.5, "vss", "rstb", "rst"),
         ("nfet_01v8", 0.42, 1.0, "vss", "rst", "mid"),
@@ -687,7 +690,7 @@ def reset_sw(library):
 # the nfet verticals beside it
 TRACKS_RESTORER = ["downmid", "keepmid", "lateb", "latebn", "latebp", "laten", "rstarm", "upmid", "vdd", "late", "latep", "out", "s2", "in", "hold", "keephighmid", "s1", "setarm", "sethold", "upmid2", "vss"]
 SHIFT_RESTORER = 0.05
-TRACKS_HOLD = ["rise", "dip", "dipmid", "hold", "vdd", "mem", "bias", "alive"]
+TRACKS_HOLD = ["rise", "dip", "dipmid", "hold", "vdd", "mem", "bias", "rep", "alive", "lift"]
 SHIFT_HOLD = 0.0
 
 
@@ -734,11 +737,15 @@ def restorer(library):
 
 def power_hold(library):
     pfets = [
-        ("pfet_01v8", 6.0, 10.0, "vdd", "rise", "vdd"),
-        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "alive"),
-        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "alive"),
+        ("pfet_01v8", 5.1, 11.8, "vdd", "rise", "vdd"),
+        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "rep"),
+        ("pfet_01v8", 1.0, 8.0, "vdd", "bias", "rep"),
+        ("pfet_01v8", 0.42, 0.5, "rep", "alive", "alive"),
+        ("pfet_01v8", 2.0, 1.0, "vdd", "rep", "vdd"),
+        ("pfet_01v8", 5.1, 7.6, "vdd", "hold", "vdd"),
         ("pfet_01v8", 0.42, 8.0, "vdd", "hold", "alive"),
-        ("pfet_01v8_lvt", 0.42, 4.0, "vdd", "alive", "hold"),
+        ("pfet_01v8_lvt", 1.2, 4.0, "vdd", "alive", "lift"),
+        ("pfet_01v8_lvt", 1.2, 4.0, "lift", "alive", "hold"),
         ("pfet_01v8", 0.42, 1.0, "vdd", "mem", "mem", "mem"),
         ("pfet_01v8", 0.42, 0.5, "mem", "vdd", "dip", "mem"),
     ]
@@ -750,7 +757,7 @@ def power_hold(library):
         ("nfet_01v8", 0.42, 4.0, "vss", "rise", "alive"),
         ("nfet_01v8", 0.42, 4.0, "vss", "rise", "alive"),
         ("nfet_01v8", 0.42, 1.0, "vss", "dip", "alive"),
-        ("nfet_01v8", 1.0, 8.0, "vss", "alive", "hold"),
+        ("nfet_01v8", 0.42, 4.0, "vss", "alive", "hold"),
     ]
     # the well on mem sits at the right end, so vdd is tied at the left
     rows = RowCell(library, "power_hold", pfets, nfets, TRACKS_HOLD, shift=SHIFT_HOLD, start=2.0)
