@@ -218,3 +218,139 @@ Runs named below:
        well inside conduction, and the ramp copies are identical units.
      - *Run*, own row isrc: reference, diode Vsg and output at every corner;
        dls_isrc block row: copy within 1.9 to 2.6 % of 2/8 (extracted).
+
+Third round, after the drawn timer
+----------------------------------
+
+The plan beyond the specification (a cycle without crowbar current, the hard
+macro) went to one more review, which read the plan and the netlists of the
+drawn timer and ran no simulation (cases 25 to 28). Once the restorer was
+rebuilt as a latch that snaps busy to its rails, a fresh review read the new
+restorer and the comparator with their schematics at the corners and hunted
+faults in ordinary operation, at the limits, on power-up, dips, supply steps
+and en toggles (cases 30 to 34). That review read a first version of the
+restorer, with a second keeper and two more buffer stages. Each of its cases
+was run again on the restorer as drawn, and the figures below are from those
+runs.
+
+Runs named below, besides those of the first two rounds:
+
+* energy: ``signoff sim benches/drawn.toml energy`` (``make energy``), one
+  settled cycle with each leaf on its own supply, on the extracted leaves
+* block: ``signoff run signoff/restorer.toml``, the restorer alone on its
+  extracted layout with a weak busy-like input at tt, ss and ff
+* step: the whole timer on the schematic with a supply step placed in the
+  tck high time, a scratch deck run through ``signoff sim`` outside the
+  project
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - busy returns at picoamps over the whole tck high time, and the old
+       restorer's starved front conducted 2.8 nA through it, 1.74 pC a cycle.
+     - Breaks the restorer's 0.5 pC budget at tt.
+     - The restorer is a latch on s1 whose set and reset branches are armed
+       by a late copy of tck, so no branch conducts while busy crawls. It
+       snaps busy to vss before tck rises and to vdd once the return has
+       tripped, and the comparator's second stage lets go of busy at once
+       (xclr2).
+     - *Run*, energy, restorer charge at the trip, over the high time and at
+       the return (own rows restorer_charge_typ and restorer_charge); CI osc
+       energy_typ and energy_corners.
+   * - 26
+     - The drawn top takes ip/fossa_tick.sp as its schematic, which holds six
+       ideal capacitors for the wire loads, and ideal elements fail LVS.
+     - Blocks the drawn top with seven pins.
+     - The top's schematic becomes instances only and the loads move to a
+       bench include that ``make routing`` rebuilds.
+     - *Pending*: the drawn top with seven pins is not built yet
+       (signoff/pending, drawn_top).
+   * - 27
+     - bias feeds the current cell's diodes, the comparator and the hold's
+       replica, so a cut in the reference moves VH, the high time and the
+       release kick.
+     - A saving in the current cell can break a met row.
+     - The reference is unchanged in this cut. The current per diode unit
+       (an eighth of the diodes' current) is stated at each corner in the
+       datasheet, and any change to the reference reruns the isrc rows,
+       the sizing margins, VH, the high time and the start-up rows.
+     - *Run*, own row isrc: diode current 11.8 pA at tt, 1.13 pA at ss,
+       171 pA at ff (schematic), 1.48, 0.141 and 21.4 pA a diode unit.
+   * - 28
+     - The hold's leakage at ff is mostly its lvt output pfet, the same
+       device that lifts hold at low VDD, and a weaker lift loses the start-up
+       margin at ss.
+     - The energy work can break the ramps rows.
+     - The lift is stacked (two lvt pfets, each wider) and never weaker, and
+       tck is held under 5 % of VDD on every ramp by the hold's capacitor to
+       vdd and a clamp on tck in the reset switch.
+     - *Run*, own rows ramps_peak at every corner of benches/own.toml and
+       energy hold_pj at ff.
+   * - 30
+     - A supply that rises while tck is high ends the pulse early. In the
+       first version of the restorer s1 was held high by its own capacitance
+       only, lagged the supply, and opened the lvt up path into busy. With s1
+       now held at vdd, the pulse is still cut short: the bias node lags a
+       fast step, so the comparator's pull-up lifts busy faster for tens of
+       microseconds. A step from 1.4 to 1.95 V with a 10 us edge at the trip
+       gives a 29 us pulse at tt against 104 us at 1.4 V; 100 us into the
+       pulse at ss, a 1 us edge gives 237 us against 1296 us.
+     - Breaks the no-runt rule for fast supply steps during a tick. No locked
+       row places a step there.
+     - Partly fixed: an lvt keeper at Vgs = 0 holds s1 at vdd while tck is
+       high, and the up path is a stacked pair. A high time that does not
+       follow busy's return speed is not built.
+     - *Run*, step at tt, 1.4 V and at ss (schematic). *Pending*
+       (signoff/pending, supply_step).
+   * - 31
+     - The return was timed by leakage: with the comparator's input held
+       above VH, s1 drooped and the lvt up path leaked into busy until the
+       restorer returned and tripped again, 37 pulses in 190 ms at tt and
+       269 in 16 ms at ff on the comparator's triangle. On the rebuilt
+       restorer the same triangle gave 91 pulses at tt as the input fell
+       through VL, because the comparator's second stage kept its
+       regeneration path on after busy was snapped back.
+     - Breaks the no-chatter rule and the comparator rows.
+     - An lvt keeper holds s1 at vdd while tck is high; the up path is a
+       stacked lvt pair of L = 1, under 1 nA into busy at ff; the
+       comparator's second stage pulls cmp down at once when busy is snapped
+       back (xclr2).
+     - *Run*, own rows comparator_busy, comparator_cmp and comparator_tck at
+       tt, ss and ff, 1.4, 1.8 and 1.95 V: one clean switch each way
+       (schematic); block row restorer_once at tt, ss and ff (extracted).
+   * - 32
+     - The reset branch arms after a fixed delay, not when busy has reached
+       its rail, so a busy driven stiffly (the block bench's 100 kOhm source)
+       gives runts: 61 pulses of 28 ns in 200 us at tt.
+     - Breaks the no-runt rule for the block and its only row.
+     - The restorer's input is a DLS node, driven at picoamps to nanoamps,
+       which the snaps always overcome. The block bench now drives it that
+       way (100 pA up, 1 nA down, fading at the rails) and counts the
+       pulses.
+     - *Run*, block rows restorer_rise and restorer_once at tt, ss and ff
+       (extracted).
+   * - 33
+     - On a 10 us supply ramp at ss, 0 C tck reached 0.145 V, 10.4 % of VDD,
+       a runt by the project's rule.
+     - Breaks ramps_runts at ss.
+     - The hold carries a capacitor to vdd that lifts it before its lift
+       conducts, and the reset switch clamps tck to vss while hold is high.
+     - *Run*, own rows ramps_runts and ramps_peak at every corner of
+       benches/own.toml (schematic).
+   * - 34
+     - At ss, 1.95 V, 0 C (a start-up point, not an energy corner) the first
+       version of the restorer took 3.02 pC and the timer 38.0 pJ a cycle,
+       from gate-induced drain leakage of pfets whose gates sit at vdd over a
+       low drain.
+     - Breaks the 30 pJ and 2 pC budgets at a corner that no energy row ran.
+     - That corner joins the energy rows (ss_cold_high), and the rebuilt
+       restorer has fewer such pfets.
+     - *Run*, energy at ss_cold_high (own rows energy_corners and
+       restorer_charge).

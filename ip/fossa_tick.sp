@@ -6,12 +6,12 @@
 * signoff/fossa_core.toml: the core's extracted capacitance on each net less
 * what the leaves' own extractions hold.
 .subckt fossa_wires vss ramp bias nbias busy hold tck
-cwireramp ramp vss 11.5f
-cwirebias bias vss 13.7f
-cwirenbias nbias vss 3.8f
-cwirebusy busy vss 10.5f
-cwirehold hold vss 15.2f
-cwiretck tck vss 4.3f
+cwireramp ramp vss 12.0f
+cwirebias bias vss 13.4f
+cwirenbias nbias vss 3.6f
+cwirebusy busy vss 16.9f
+cwirehold hold vss 21.1f
+cwiretck tck vss 10.5f
 .ends fossa_wires
 
 .subckt fossa_tick vdd vss en trim0 trim1 trim2 tck

@@ -48,47 +48,46 @@ the drawn core, fossa_core, with its top-level wire loads.
 
 ## Results
 
-The extracted column comes from `signoff run signoff/fossa_tick.toml`, which
-simulates every leaf from its extracted layout and the core's top-level wiring
-from its extracted capacitance. The schematic column comes from
-`signoff sim signoff/fossa_tick.toml BENCH --schematic`. Both use ngspice 45
-with the kit's models and the `[spice] options` of the configuration, trim
-code 4 (trim2 high), and tck loaded by a sky130_fd_sc_hd__buf_2 on its own
-supply. Rows that are not met yet stand in signoff/pending.
+The figures come from `signoff run signoff/fossa_tick.toml`, which simulates
+every leaf from its extracted layout and the core's top-level wiring from its
+extracted capacitance, with ngspice 45, the kit's models and the
+`[spice] options` of the configuration, trim code 4 (trim2 high), and tck
+loaded by a sky130_fd_sc_hd__buf_2 on its own supply. They are from the run
+on the tree as committed with the latch restorer (SIGNOFF PASS, spec 15 of
+15, faults 2 of 2). Rows that are not met yet stand in signoff/pending.
 
-| Figure | Limit | Schematic | Extracted leaves | Corner |
-|---|---|---|---|---|
-| Frequency | 5 to 20 Hz | 9.224 Hz | 8.387 Hz | tt, 1.8 V, 27 C |
-| Frequency at every corner | 0.2 to 2000 Hz | 0.8425 Hz, 133.8 Hz | 0.7764 Hz, 120.6 Hz | ss, ff |
-| Average power, buffer apart | at most 10 nW | 0.177 nW (19 pJ a cycle) | 0.437 nW (52 pJ a cycle) | tt |
-| tck swing | at least 95 % | 100 % | 100 % | tt, ss, ff |
-| tck 10 to 90 % rise | at most 50 ns | 0.36, 0.93, 0.28 ns | 0.69, 1.92, 0.53 ns | tt, ss, ff |
-| tck 90 to 10 % fall | at most 50 ns | 0.09, 0.44, 0.07 ns | 0.50, 5.78, 0.25 ns | tt, ss, ff |
-| Frequency change, 1.4 to 1.95 V | within 15 %, stretch 5 % | 1.37 % | 0.95 % | tt, 27 C |
-| Start-up after a 1 ms supply ramp | within 2 periods | 1.24 to 1.39 periods | 1.27 to 1.41 periods | 12 points: tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C |
-| Steady frequency after start-up | 0.2 to 2000 Hz | 0.8425 to 133.8 Hz | 0.7764 to 120.6 Hz | the same 12 points |
-| Runts from t = 0 | none | 0 | 0 | the same 12 points |
-| Reset switch leakage | at most 10 % of the charging current | 4.21 % | 4.21 % | ff, 1.95 V, 70 C |
-| Mismatch, sigma over mean, 50 samples | at most 15 % | 6.22 % | 4.63 % | tt |
-| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.041 % | 0.041 % | tt |
-| Model against transistors | within 10 % | | 2.47 %, 1.69 %, 3.21 % | tt, ss, ff at 1.8 V |
+| Figure | Limit | Extracted leaves | Corner |
+|---|---|---|---|
+| Frequency | 5 to 20 Hz | 8.448 Hz | tt, 1.8 V, 27 C |
+| Frequency at every corner | 0.2 to 2000 Hz | 0.7752 Hz, 121.4 Hz | ss, ff |
+| Average power, buffer apart | at most 10 nW | 0.0696 nW | tt |
+| Energy a cycle, buffer apart (own row) | at most 10 pJ at tt, 30 pJ at ss and ff | 8.238 pJ, 5.487 pJ, 10.80 pJ | tt, ss, ff |
+| tck swing | at least 95 % | 100 % | tt, ss, ff |
+| tck 10 to 90 % rise | at most 50 ns | 6.02 ns at worst | ss |
+| tck 90 to 10 % fall | at most 50 ns | 1.43 ns at worst | ss |
+| Frequency change, 1.4 to 1.95 V | within 15 %, stretch 5 % | 1.47 % | tt, 27 C |
+| Start-up after a 1 ms supply ramp | within 2 periods | 1.38 to 1.63 periods | 12 points: tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C |
+| Steady frequency after start-up | 0.2 to 2000 Hz | 0.7752 to 121.4 Hz | the same 12 points |
+| Runts from t = 0 | none | 0 | the same 12 points |
+| Reset switch leakage | at most 10 % of the charging current | 4.21 % | ff, 1.95 V, 70 C |
+| Mismatch, sigma over mean, 50 samples | at most 15 % | 4.74 % | tt |
+| Cycle jitter estimate from .noise | at most 0.5 % rms (stretch) | 0.057 % | tt |
+| Model against transistors | within 10 % | 1.54 % to 2.20 % | tt, ss, ff at 1.8 V |
 
-The extracted column simulates every leaf from its extracted layout and the
-core's top-level wiring as the lumped capacitances in ip/fossa_tick.sp, which
-fossa.routing takes from the core's extraction. signoff reports the
-whole-timer rows "met on the schematic", because the level above the leaves
-is that netlist. The core extracted as a whole, leaves and wiring together,
-runs at 8.357 Hz at tt, 0.7749 Hz at ss and 119.8 Hz at ff in
-`signoff run signoff/fossa_core.toml`, within 0.4 % of the extracted column.
-The reset leakage, mismatch and jitter benches instantiate the leaves
-directly, so their extracted figures are judged on the layouts alone.
+On the schematic (`signoff sim signoff/fossa_tick.toml osc --schematic`) the
+timer runs at 9.212 Hz, 0.8390 Hz and 133.8 Hz and takes 7.01 pJ, 4.72 pJ and
+9.13 pJ a cycle at tt, ss and ff. The
+energy per leaf, at every corner and crossing, is in the datasheet's Power
+section, from the energy bench on the extracted leaves (`make energy`).
 
-The extracted column is CI's run, recorded before the power-up hold's second
-slew copy was drawn. On the current layout the same benches print 0.4376 nW
-(`make sim`) and 0.9547 % (`signoff sim signoff/fossa_tick.toml supply
---corner tt`). The datasheet's power and supply tables come from the later
-run of `make points-drawn`, so they read 0.438 nW, and 0.96 % where that run
-records 0.955 %.
+signoff reports the whole-timer rows "met on the schematic", because the
+level above the leaves is the netlist ip/fossa_tick.sp, whose lumped wire
+loads fossa.routing takes from the core's extraction. The core extracted as
+a whole, leaves and wiring together, runs at 8.431 Hz at tt, 0.7729 Hz at ss
+and 121.2 Hz at ff in `signoff run signoff/fossa_core.toml`, within 0.3 % of
+the extracted leaves. The reset leakage, mismatch and jitter
+benches instantiate the leaves directly, so their extracted figures are
+judged on the layouts alone.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. The drawn core as a whole (DRC, LVS and the extracted core
@@ -98,7 +97,8 @@ drawn leaf by its own configuration in signoff/.
 ![The drawn core](doc/core.png)
 
 The core is drawn by layout/draw.py, about 87 um by 128 um inside its grounded
-substrate guard. The ramp bank is the 4 x 4 MIM array at the lower left, with
+substrate guard. The restorer sits at the upper left, above the ramp bank,
+which is the 4 x 4 MIM array at the lower left, with
 its 4-unit and 2-unit groups common-centroid and three dummies. The current
 cell's mirror, native and foot stacks carry end dummies. The ramp runs on
 metal 3 and 4.

@@ -48,20 +48,19 @@ and ff (1.95 V, 70 C, res and cap low).
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| Frequency, code 4 | 8.387 Hz | 0.7764 Hz | 120.6 Hz | extracted, `signoff run signoff/fossa_tick.toml` (osc) |
-| Frequency, code 4 | 9.224 Hz | 0.8425 Hz | 133.8 Hz | schematic, `signoff sim signoff/fossa_tick.toml osc --schematic` |
-| Frequency change, 1.4 to 1.95 V | 0.96 % | 6.49 % | 0.73 % | extracted, `make points-drawn` (supply bench) |
-| Cycle jitter, rms | 0.041 % | | | estimate from .noise, extracted, `signoff run` (jitter) |
-| Mismatch, sigma over mean, 50 samples | 4.63 % | | | extracted, `signoff run` (spread) |
-| Mismatch, sigma over mean, 200 samples | 5.52 % | | | extracted, `make mismatch` |
+| Frequency, code 4 | 8.448 Hz | 0.7752 Hz | 121.4 Hz | extracted, `signoff run signoff/fossa_tick.toml` (osc) |
+| Frequency, code 4 | 9.212 Hz | 0.8390 Hz | 133.8 Hz | schematic, `signoff sim signoff/fossa_tick.toml osc --schematic` |
+| Frequency change, 1.4 to 1.95 V | 1.47 % | | | extracted, `signoff run signoff/fossa_tick.toml` (supply) |
+| Cycle jitter, rms | 0.057 % | | | estimate from .noise, extracted, `signoff run` (jitter) |
+| Mismatch, sigma over mean, 50 samples | 4.74 % | | | extracted, `signoff run` (spread) |
 
-The supply change at tt reads 0.95 % in the README and 0.96 % here. Both
-come from the same supply bench on the same extracted leaves, in two runs.
-The README's figure is CI's run (`signoff run signoff/fossa_tick.toml`). The
-figure here is the run of `make points-drawn`, which "Sweeps on the extracted
-layout" (section "Frequency over supply and temperature") records to three
-digits as 0.955 %. `signoff sim signoff/fossa_tick.toml supply --corner tt`
-prints 0.9547 % on the current layout, so the two differ only in rounding.
+These come from the run with the latch restorer. The long sweeps below, the
+error split, the trim table and the start-up table were run with the former
+restorer, with which the timer ran 0.7 % slower at tt (8.387 Hz). They have not been run again for this restorer, and `make
+sweeps`, `make trim-drawn`, `make ramps-drawn` and `make points-drawn`
+re-make them. The former runs gave a supply change of 0.955 % at tt, 6.49 %
+at ss and 0.73 % at ff (`make points-drawn`) and a mismatch of 5.52 % over
+200 samples (`make mismatch`).
 
 The frequency is not compensated in temperature. It rises about 38 times
 from 0 to 70 C at tt, because the current cell's super-cutoff current does.
@@ -91,8 +90,9 @@ The model follows the extracted timer at every point where both ran:
 The extracted points come from `make points-drawn` (doc/sweeps.md), the model
 points from the parameter files of `make model`. The model row of the
 specification compares the model with the extracted timer at 1.8 V at each
-locked corner's process and temperature: 2.47 % at tt, 1.69 % at ss and
-3.21 % at ff (limit 10 %, `make model`; CI makes the same comparison).
+locked corner's process and temperature: 1.54 % to 2.20 % at tt, ss and ff
+with the latch restorer (limit 10 %, CI's `signoff run`), and 2.47 %, 1.69 %
+and 3.21 % with the former one (`make model`).
 
 ## Frequency error by cause
 
@@ -166,39 +166,73 @@ code 3 to 4 (one switch open, one closed) is the smallest step.
 
 ## Power
 
-Average supply power, buffer apart, extracted (`make points-drawn`, osc
-bench):
+Average supply power at tt, 1.8 V, 27 C, buffer apart, is 0.0696 nW on the
+extracted leaves (`signoff run signoff/fossa_tick.toml`, osc bench), against
+the specification's 10 nW, and 0.0646 nW on the schematic
+(`signoff sim signoff/fossa_tick.toml osc --schematic`). The osc bench gives
+8.24 pJ a cycle at tt, 5.49 pJ at ss and 10.8 pJ at ff on the extracted
+leaves (own rows energy_typ, at most 10 pJ, and energy_corners, at most
+30 pJ), and 7.01, 4.72 and 9.13 pJ on the schematic.
 
-| VDD | tt, 27 C | ss, 0 C | ff, 70 C |
-|---|---|---|---|
-| 1.4 V | 0.103 nW | 0.209 nW | 1.65 nW |
-| 1.6 V | 0.198 nW | 0.649 nW | 2.16 nW |
-| 1.8 V | 0.438 nW | not measured | 3.01 nW |
-| 1.95 V | 0.801 nW | 3.49 nW | 4.10 nW |
+The energy bench (`make energy`, `signoff sim benches/drawn.toml energy`)
+gives each leaf its own supply over the last settled cycle of the timer, on
+the extracted leaves. Energies are in pJ a cycle. The restorer's charge at
+the trip, over the tck high time and at the return counts everything outside
+the quiet middle of the low time, so at the slow corners it also holds
+leakage.
 
-The specification's power row holds at tt, 1.8 V: 0.437 nW against 10 nW in
-CI's run (`signoff run signoff/fossa_tick.toml`, osc bench, extracted), which
-the README gives too. That run was recorded before the power-up hold's second
-slew copy was drawn. The table above comes from the later run of
-`make points-drawn` on the current layout, which gives 0.438 nW at the same
-point, and the osc bench of CI's configuration at tt now prints 0.4376 nW
-(`make sim`). The energy per cycle at tt, 1.8 V is 52 pJ extracted (0.437 nW
-at 8.387 Hz, CI's run) and 19 pJ on the schematic, against a design target of
-30 pJ. At ss it is 270 pJ a cycle (1.4 V) and at ff 34 pJ (1.95 V).
-Most of the energy at ss flows while the restorer's front crawls through its
-trip (design failures, "Restorer front at ss and sf"), and at higher supply
-the same front conducts longer, which is why the power rises with VDD at a
-nearly fixed frequency. The osc bench gives no figure at ss, 1.8 V, 0 C,
-because one of its tck edges was taken in a single step at every step cap.
+| Corner | Period | Cycle | dls_isrc | ramp_bank | dls_schmitt | restorer | power_hold | reset_sw | Restorer, trip + high + return |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 118 ms | 8.24 pJ | 3.17 | 0.234 | 2.59 | 1.35 | 0.281 | 0.61 | 0.671 pC |
+| ss, 1.4 V, 0 C | 1.29e+03 ms | 5.47 pJ | 2.56 | 0.107 | 1.72 | 0.732 | 0.0707 | 0.283 | 0.481 pC |
+| ff, 1.95 V, 70 C | 8.23 ms | 10.8 pJ | 3.45 | 0.0904 | 3.63 | 1.46 | 1.73 | 0.444 | 0.706 pC |
+| tt, 1.4 V, 27 C | 120 ms | 5.59 pJ | 2.49 | 0.0367 | 2.02 | 0.689 | 0.17 | 0.185 | 0.475 pC |
+| tt, 1.95 V, 27 C | 117 ms | 10.4 pJ | 3.41 | 0.565 | 2.82 | 1.94 | 0.401 | 1.24 | 0.823 pC |
+| ss, 1.95 V, 70 C | 29.1 ms | 10.3 pJ | 4.21 | 0.271 | 3.15 | 1.6 | 0.277 | 0.77 | 0.729 pC |
+| ff, 1.4 V, 70 C | 8.37 ms | 7.32 pJ | 2.5 | 0.0421 | 2.61 | 0.726 | 1.22 | 0.229 | 0.488 pC |
+| sf, 1.8 V, 27 C | 38 ms | 7.27 pJ | 3.06 | 0.109 | 2.34 | 1.28 | 0.0785 | 0.402 | 0.666 pC |
+| fs, 1.8 V, 27 C | 368 ms | 39 pJ | 3.27 | 0.633 | 2.95 | 1.79 | 29.1 | 1.32 | 0.792 pC |
+| ss, MIM low | 1.02e+03 ms | 4.5 pJ | 2.02 | 0.0846 | 1.39 | 0.691 | 0.0597 | 0.242 | 0.461 pC |
+| ff, MIM high | 10.4 ms | 13.2 pJ | 4.36 | 0.114 | 4.5 | 1.53 | 2.17 | 0.515 | 0.73 pC |
+| ss, 1.95 V, 0 C | 1.18e+03 ms | 34.5 pJ | 3.33 | 6.69 | 2.43 | 9.06 | 1.93 | 11 | 2.65 pC |
+
+At tt the cycle costs 8.24 pJ. The floor of the architecture is the current
+cell (3.17 pJ: its reference branch and the ramp's charge) and the
+comparator's decision (2.59 pJ). The restorer takes 1.35 pJ, 0.671 pC at the
+trip, over the high time and at the return, of which about 0.1 pC charges
+tck and its wire. Its budget of 0.5 pC at tt is not met on the extracted
+layout (0.48 pC at ss and tt at 1.4 V) and stands in signoff/pending. The
+cycle at tt costs 1.86 times more at 1.95 V than at 1.4 V (10.4 against
+5.59 pJ), against 7.6 times with the former restorer.
+
+Two corners miss the 30 pJ budget and stand in signoff/pending. At fs the
+power-up hold draws 44 pA, against 1.3 pA at tt, 29.1 pJ over the long period.
+At ss, 1.95 V, 0 C the period is 1.18 s, so the gate-induced drain leakage
+of pfets whose gates sit at vdd over a low drain (flat with process and
+temperature) dominates: 11.0 pJ in the reset switch, 9.06 pJ in the
+restorer (2.65 pC against 2 pC) and 6.69 pJ in the trim switches' inverters.
+
+tck's edges into the buffer are 2.0 to 6.0 ns (rise) and 0.84 to 1.4 ns
+(fall) at these corners, every edge resolved. busy is within 2.8 % of VDD of
+vss when tck rises, because the restorer snaps it there.
+
+The current per diode unit of the current cell, which the comparator's
+pull-up and second-stage source and the hold's replica copy, is 1.48 pA at
+tt, 0.141 pA at ss, 21.4 pA at ff, 4.45 pA at sf, 0.491 pA at fs, 7.37 pA at
+ss, 1.95 V, 70 C and 21.3 pA at ff, 1.4 V, 70 C (schematic, own row isrc, an
+eighth of the diodes' current).
+
+The power over the supply and temperature grid (`make points-drawn`) was
+taken with the former restorer and has not been run again for this one.
 
 ## Start-up
 
 | Figure | Value | Source and run |
 |---|---|---|
-| First full-swing tck edge after a 1 ms supply ramp | 1.27 to 1.41 periods at the 12 points (tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C), no runt | extracted, `signoff run` (startup) |
-| Slowest supply ramp with no runt at tt, ss and ff | 17 ms (ff sets it; tt covers 200 ms and ss 2 s) | extracted, `make ramps-drawn` |
-| tck held low during the ramp | up to the final VDD on every ramp up to 17 ms | extracted, `make ramps-drawn` |
-| Lowest steady VDD that still ticks full swing, tt | 0.5 V (0.781 Hz); none at 0.45 V | extracted, `make lowvdd-drawn` |
+| First full-swing tck edge after a 1 ms supply ramp | 1.38 to 1.63 periods at the 12 points (tt, ss, ff at 1.4 and 1.95 V, 0 and 70 C), no runt | extracted, `signoff run` (startup), latch restorer |
+| Slowest supply ramp with no runt at tt, ss and ff | 17 ms (ff sets it; tt covers 200 ms and ss 2 s) | extracted, `make ramps-drawn`, former restorer |
+| tck held low during the ramp | up to the final VDD on every ramp up to 17 ms | extracted, `make ramps-drawn`, former restorer |
+| Lowest steady VDD that still ticks full swing, tt | 0.5 V (0.781 Hz); none at 0.45 V | extracted, `make lowvdd-drawn`, former restorer |
 
 On a slower ramp the timer starts ticking before the supply has settled. The
 power-up hold releases on the supply's slope, not its level, so each tick
@@ -206,17 +240,50 @@ during the ramp swings to the supply of that moment and reads as a runt
 against the final VDD. At ff the first tick comes at 1.58 V on a 20 ms ramp
 and at 0.48 V on a 10 s ramp. Below 0.45 V at tt the hold never releases.
 
+### Supply sags
+
+The timer keeps running through a sag that stays inside its supply range
+and ticks at the supply of the moment, which the project's runt rule counts
+as a runt against the nominal supply. Below 1.4 V it is not specified. The
+own row sag_runts places sags to 0.4, 0.8, 1.2 and 1.4 V, lasting 10 us,
+1 ms and 10 ms, at 1, 0.75, 0.5, 0.25 and 0 ms before a tick, at tt and ff
+(`make sag`, schematic). With the former restorer it counted runts at 19 of
+the 24 points: a sag to 0.4 V resets the timer, which ticks again about 1.3
+periods later; longer sags to 0.8 to 1.4 V let a tick fire during the sag,
+at 45 to 74 % of the nominal supply; at ff a 1 ms sag to 1.2 V gave a tick
+5.6 us wide against 15.2 us when the comparator fired as the supply
+returned. The row has not been run with the latch restorer and stands in
+signoff/pending. A supply step during a tick shortens it as well (design
+review, case 30).
+
 ## Cycle
 
 ![One cycle of the inner nodes at tt, extracted](cycle.png)
 
 `make cycle` records one settled cycle of the inner nodes on the extracted
-layout. At tt the ramp's charging line starts 3.5 mV below vss, the ramp
-reaches 0.300 V at the tck rise and
-overshoots by 5.4 mV, the reset empties it in 65 ns, and tck stays high for
-624 us. At ff busy falls only to 1.09 V, where the restorer already trips, and
-the comparator's second stage (cmp) finishes its swing only after the ramp
-has been emptied at every corner.
+layout. The comparator pulls busy down slowly as the ramp nears VH. The
+restorer's latch node s1 creeps up against its nanoamp keeper until it
+closes the loop through the lvt down path, snaps busy to vss and sets tck.
+tck empties the ramp, late arms the reset branch, and busy returns at the
+comparator's picoamps until the reset branch trips, snaps busy back to vdd
+and brings tck low.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Frequency | 8.448 Hz | 0.7752 Hz | 121.4 Hz |
+| Ramp at the tck rise (VH) | 0.300 V | 0.278 V | 0.336 V |
+| Ramp overshoot | 5.8 mV | 2.3 mV | 7.5 mV |
+| Ramp emptied in | 66 ns | 113 ns | 55 ns |
+| tck high time | 203 us | 3.05 ms | 10.4 us |
+| busy at the tck rise | 0.025 V | 0.006 V | 0.047 V |
+| busy at the tck fall | 1.01 V | 0.97 V | 1.03 V |
+| busy snapped to vss, its snap against lateb | 0.57 ns, 4.5 ns to spare | 2.1 ns, 13 ns to spare | 0.48 ns, 3.4 ns to spare |
+| busy snapped to vdd, its snap against lateb | 14 ns, 6.3 ns to spare | 51 ns, 29 ns to spare | 10 ns, 3.8 ns to spare |
+| Energy a cycle | 8.25 pJ | 5.49 pJ | 10.8 pJ |
+
+The snap of busy couples cmp down to -0.22 V at the tick at tt and ff, under
+a junction's forward voltage. While tck is high, s1 stays within 0.05 V of
+vdd, held by its lvt keeper.
 
 ## Area
 
