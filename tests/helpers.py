@@ -22,11 +22,16 @@ def load_generator(group):
     return module
 
 
-def run_post(module, bench, environment):
-    """Run a post as signoff runs it, and return its exit code and figures."""
+def run_post(module, bench, environment, *arguments):
+    """Run a post as signoff runs it, and return its exit code and figures.
+
+    A bench of None runs the post with no bench argument, as a configuration
+    whose bench has a post of its own calls it.
+    """
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(environment)
-    result = subprocess.run([sys.executable, "-m", module, bench], cwd=ROOT, env=env,
+    command = [sys.executable, "-m", module, *([bench] if bench else []), *arguments]
+    result = subprocess.run(command, cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=120)
     print(result.stderr, end="")
     figures = {}

@@ -1,8 +1,5 @@
 # Cycle post tests
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -22,20 +19,7 @@ def environment(folder):
 
 
 def run_post(folder):
-    # Run the post with no bench argument, as benches/cycle.toml calls it.
-    # helpers.run_post always passes one, which this post refuses.
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update(environment(folder))
-    result = subprocess.run([sys.executable, "-m", "fossa.cycle"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stderr, end="")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = helpers.FIGURE.match(line)
-        if not match:
-            raise AssertionError(f"unexpected stdout line {line!r}")
-        figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return helpers.run_post("fossa.cycle", None, environment(folder))
 
 
 def passes(case):

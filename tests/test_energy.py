@@ -1,8 +1,5 @@
 # Energy post tests
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -15,20 +12,9 @@ LEAVES = {"isrc": "i(visrc)", "bank": "i(vbank)", "schmitt": "i(vschmitt)", "res
 
 
 def run_post(folder, *arguments):
-    # Run the post with no bench argument, as the energy bench calls it.
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(CASE.VDD), "SIGNOFF_CORNER": "tt",
-                "SIGNOFF_TEMP": "27"})
-    result = subprocess.run([sys.executable, "-m", "fossa.energy", *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stderr, end="")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = helpers.FIGURE.match(line)
-        if not match:
-            raise AssertionError(f"unexpected stdout line {line!r}")
-        figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(CASE.VDD), "SIGNOFF_CORNER": "tt",
+                   "SIGNOFF_TEMP": "27"}
+    return helpers.run_post("fossa.energy", None, environment, *arguments)
 
 
 def passes(folder, **case):
