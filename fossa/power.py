@@ -65,6 +65,21 @@ def excursion_starts(time, tck, vdd):
     return measure.crossings(time, tck, 0.1 * vdd, "rise")
 
 
+def peak_before_first(time, tck, vdd, start, first, period):
+    """Highest tck from start until shortly before the first full edge, in % of VDD.
+
+    The window ends 1 % of a period before the 10 % crossing that begins the
+    first full edge, so that edge's own rise is left out.
+    """
+    before = excursion_starts(time, tck, vdd)
+    before = before[before <= first]
+    stop = (before[-1] if len(before) else first) - 0.01 * period
+    window = (time >= start) & (time < stop)
+    if not np.any(window):
+        raise MeasureError(f"no sample from {start:g} s until {stop:g} s, before the first full edge")
+    return 100.0 * float(tck[window].max()) / vdd
+
+
 def steady_cycle(time, tck, vdd, after):
     """Period and median high time from the later half of the full edges after after."""
     first = measure.first_full_edge(time, tck, vdd, after)
@@ -98,11 +113,14 @@ def ramps(folder):
         raise MeasureError("tck never rises through 10 % of VDD")
     lowest = float(np.interp(starts, time, wave["v(vdd)"]).min())
 
+    # highest tck from t = 0 until the first full edge
+    peak = peak_before_first(time, tck, vdd, time[0], first, period)
+
     progress("ramps", f"supply settled at {ramp_end:g} s, first full edge at {first:g} s, "
                       f"period {period:g} s, {len(starts)} excursions")
     return [("runts", runt_count), ("periods", (first - ramp_end) / period),
             ("first_ms", 1e3 * (first - ramp_end)), ("pulse_vdd_pct", 100.0 * lowest / vdd),
-            ("freq_hz", 1.0 / period)]
+            ("freq_hz", 1.0 / period), ("tck_peak_pct", peak)]
 
 
 def dip(folder):
@@ -123,16 +141,12 @@ def dip(folder):
     runt_count = measure.runts(time, tck, vdd, high)
 
     # highest tck from the dip until shortly before the first full edge after it
-    before = excursion_starts(time, tck, vdd)
-    before = before[before <= first]
-    stop = (before[-1] if len(before) else first) - 0.01 * period
-    window = (time >= start) & (time < stop)
-    peak = float(tck[window].max()) if np.any(window) else 0.0
+    peak = peak_before_first(time, tck, vdd, start, first, period)
 
     progress("dip", f"dip {start:g} to {end:g} s, first full edge after it at {first:g} s, "
                     f"period {period:g} s")
     return [("runts", runt_count), ("periods", (first - end) / period),
-            ("first_ms", 1e3 * (first - end)), ("tck_peak_pct", 100.0 * peak / vdd)]
+            ("first_ms", 1e3 * (first - end)), ("tck_peak_pct", peak)]
 
 
 def edge_list(time, tck, vdd, after):

@@ -13,19 +13,30 @@ xdipoff0 dip vdd dipmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1
 xdipoff1 dipmid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two of L = 16, so the dip sense drains mem slowly at 0.4 V
 
 * slew sense
-xrisecap vdd rise vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 pF from vdd, 50 pA per 100 V/s of supply slew
+xrisecap vdd rise vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=11.8 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 0.5 pF from vdd, 50 pA per 100 V/s of supply slew; as wide as xholdcap
 xrisediode rise rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes the slew current, a unit of the copies
 xrisecopy0 alive rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies against the two xalive units
 xrisecopy1 alive rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two copies against the two xalive units
 
 * comparator replica
-xalive0 alive bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two reference units, a thirty-second of the comparator pull-up
-xalive1 alive bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two reference units, a thirty-second of the comparator pull-up
+* The replica meets alive through a diode. When the release snaps alive to
+* vdd, rep follows on the replica's own picoamps, so the snap no longer
+* couples through the xalive gates into bias, which the current cell shares.
+xalive0 rep bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two reference units, a thirty-second of the comparator pull-up
+xalive1 rep bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two reference units, a thirty-second of the comparator pull-up
+xrepd alive alive rep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so its gate couples little of the snap into rep
+xrepcap vdd rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rep moves millivolts, not tens, when alive snaps
 xdipset alive dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ overpowers xkeep at 0.4 V
 xkeep alive hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latches the release, loses to the dip sense at 0.4 V
 
 * hold output
-xinvp hold alive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so hold follows vdd below the standard thresholds
-xinvn hold alive vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 fF of gate to vss outweighs the coupling of xinvp from a fast vdd
+* The lift's leakage at Vgs = 0 sets the hold's supply current once it has
+* released. Two lvt devices in series, each 1.2 um wide, carry at least the
+* current of the single 0.42/4 they replace at every corner from 0.2 to 0.7 V
+* and leak 15 % less at ff.
+xinvp0 lift alive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt, so hold follows vdd below the standard thresholds
+xinvp1 hold alive lift vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xinvp0
+xinvn hold alive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on alive, so the replica's picoamps reach the trip sooner
+xholdcap vdd hold vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=7.6 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 0.33 pF to vdd carries hold up a 10 us supply ramp before the lift conducts
 
 .ends power_hold

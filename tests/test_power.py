@@ -48,6 +48,38 @@ def test_ramps_counts_a_pulse_during_the_ramp():
     assert figures["runts"] == 1
     # the excursion starts near 0.5 ms, half way up the ramp
     assert figures["pulse_vdd_pct"] == pytest.approx(50.0, abs=0.5)
+    assert figures["tck_peak_pct"] == pytest.approx(100.0 * 0.6 / CASE.RAMP_VDD, rel=1e-5)
+
+
+def write_ramps(folder, extra, drop=None):
+    record = CASE.ramps_record(extra=extra)
+    if drop:
+        del record[drop]
+    CASE.write_record(folder / "ramps.dat", record)
+    return folder
+
+
+# two bumps under 10 % of VDD before the first full edge, and one after it
+SMALL_BUMPS = [(0.2e-3, 20e-6, 1e-6, 1e-6, 0.05), (4e-3, 20e-6, 1e-6, 1e-6, 0.09)]
+LATE_BUMP = (CASE.RAMP_FIRST + 3e-3, 20e-6, 1e-6, 1e-6, 0.17)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramps_peak_takes_the_highest_bump(tmp_path, order):
+    folder = write_ramps(tmp_path, SMALL_BUMPS[::order] + [LATE_BUMP])
+    code, figures = run_post("ramps", folder, CASE.RAMP_VDD)
+    assert code == 0
+    assert figures["runts"] == 0
+    assert figures["tck_peak_pct"] == pytest.approx(100.0 * 0.09 / CASE.RAMP_VDD, rel=1e-5)
+
+
+def test_ramps_peak_is_zero_without_a_bump():
+    figures = passes("ramps", "ramps", CASE.RAMP_VDD)
+    assert figures["tck_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramps_rejects_a_record_without_tck(tmp_path):
+    fails("ramps", write_ramps(tmp_path, SMALL_BUMPS, drop="v(tck)"), CASE.RAMP_VDD)
 
 
 def test_ramps_counts_a_narrow_full_pulse():

@@ -612,3 +612,179 @@ column. The pull-up keeper (a native at Vgs = 0 on its source) carried only
 do for the length of a high time, so it is gone, as are the two buffer
 stages, whose job a wider first inverter does. The cell is now 43.7 um wide
 and sits left of the lanes above the ramp bank.
+
+## Third cut: power-up hold and reset switch
+
+The figures in this section come from the schematic through `signoff sim`
+with benches/own.toml (ramps, dip, isrc, enable, energy, charge) or
+signoff/fossa_tick.toml with `--schematic` (startup, leak), at the corner
+named, unless a note says otherwise. The restorer was redesigned at the same
+time (commits 9b75bb8 and eedfedd), and the runs after these changes used it
+as it stood in the working tree, between those two commits for the ramps, dip,
+enable and isrc runs and as in eedfedd for the energy, charge and start-up
+runs. Runs marked "committed restorer" used the restorer of commit 85f4768,
+with which the figures before these changes were taken.
+
+### Clear pair leaked half a nanoamp at ff
+
+The reset switch drew 524 pA at ff, 1.95 V, 70 C with en high and tck and
+hold low, 8.03 pJ of a 7.47 ms cycle (energy bench). An operating point of
+the switch alone put 502 pA through the clear pair xclra and xclrb, which are
+off in that state. A pfet_01v8 1/0.15 with its gate on its source leaks
+27.7 nA at ff, and stacking two of them did not bring that below 0.5 nA. The
+rest of the switch carried 22 pA. The pair is now L = 0.35 (0.55 pA for one
+device at ff). The switch draws 17.6 pA at ff with en high and 8.7 pA with en
+low (1 ms averages of a transient of the switch alone), and no more at any
+other corner of benches/own.toml. It clears ens within 39 ns of tck at ss and
+costs 0.31 pJ a cycle at ff, 0.49 pJ at tt and 0.22 pJ at ss (8.03, 1.41 and
+0.30 pJ before).
+
+### Stacking the lift cut little of its leakage
+
+Once released, the hold drew 126 pA at ff, 120 pA of it through xinvp, the
+pfet_01v8_lvt 0.42/4 at Vgs = 0 that lifts hold at low VDD. Stacks of lvt
+devices were compared on operating points and DC sweeps at tt, ss, ff and
+ff_hot_low: off current with 1.95 V across, and on current with the gates at
+vss and the supply from 0.2 to 0.7 V, with 50 mV and with the whole supply
+across the stack.
+
+| Lift | Off current at ff | Weakest on current, against one 0.42/4 | Gate area |
+|---|---|---|---|
+| one 0.42/4 | 120 pA | 1.00 | 1.7 um2 |
+| two 1/4 in series | 97 pA | 0.98 | 8 um2 |
+| two 1.2/4 in series | 102 pA | 1.08 | 9.6 um2 |
+| two 2/5 in series | 92 pA | 1.09 | 20 um2 |
+| three 2/4 in series | 84 pA | 1.00 | 24 um2 |
+
+These long devices show little drain-induced barrier lowering, so two equal
+devices in series leak about as one device of twice the length, and a stack
+that keeps the lift's strength must be wider by nearly as much as it is
+longer. The hold uses two 1.2/4, the smallest stack that is at least as
+strong at every point. The larger stacks loaded alive so much that the
+release came 0.6 to 0.7 periods later at ff than before. The hold now costs
+1.56 pJ a cycle at ff (1.83 pJ before), 0.257 pJ at tt (0.230 pJ before, since
+the wider devices leak more there) and 0.065 pJ at ss (0.062 pJ).
+
+### Release kicked the current cell through the replica
+
+isrc_startup_low and isrc_startup_high read 0.553 and 0.652 ramp times at ff
+and 0.554 and 0.653 at ff_hot_low. At the release, alive snaps from the
+inverter's trip to vdd in about 0.1 us. The replica pull-ups xalive0 and
+xalive1 had their drains on alive, so the snap coupled through their gates
+into bias. At ff the cell's output current reached 2.5 times its final value
+at 1.4 V and 4 times at 1.95 V for a fraction of a microsecond, and bias then
+sat 3 mV high for about 100 us (a copy of the isrc bench's start-up runs that
+saves the hold's nodes). The replica now reaches alive through a diode
+(xrepd) from a node of its own, rep, held by a small capacitor (xrepcap). When alive snaps, the diode turns off and rep follows on the
+replica's picoamps. xinvn went from 1/8 to 0.42/4, which brings the release
+back by 0.6 ms at ff and 60 ms at ss against the stack's heavier gates.
+
+With the committed restorer, isrc_startup_low and isrc_startup_high read at
+most 0.161 and 0.166 at all twelve corners, both at ff_hot_low.
+
+With the restorer under redesign, hold's fall also couples through the
+restorer into busy (3.8 mV at tt, 1.95 V), which reaches bias through the
+comparator's pull-up, so the row still misses there. The three attempts:
+
+| Attempt | Change | isrc_startup_low, worst | isrc_startup_high above 0.5 |
+|---|---|---|---|
+| 1 | diode xrepd 0.42/0.5 and xrepcap 2/1, xinvn 1/8 | 0.403 at ss | 0.683 ss_hot_high, 0.669 sf, 0.666 tt_v14, 0.636 ss_cap_low |
+| 2 | as 1, with xinvn 0.42/4 (kept) | 0.471 at ss_cap_low | 0.614 ss_hot_high, 0.594 sf, 0.591 tt_v14, 0.590 tt, 0.590 tt_v195 |
+| 3 | as 2, with xinvn 0.42/20 to slow hold's fall | 0.161 at ff_hot_low, no figure at the four ss corners | none at the eight other corners |
+
+In attempts 1 and 2 every other corner stays at or below 0.49. Attempt 3
+slows hold's fall, which cut the dip at tt, 1.95 V from 37 % to 10 % of the
+output current and met the row at the eight corners that ran, but it delayed
+the release by 19 ms at tt, the isrc bench stopped at its first transient at
+ss, ss_hot_high, ss_cap_low and ss_cold_high ("Transient op failed, timestep
+too small"), and a device 16 um longer has no room in the drawn nfet row, so
+it was not kept. The final netlists with the restorer of commit eedfedd give
+the figures of attempt 2 (at most 0.161 and 0.614). The coupling into busy
+stays open for the restorer.
+
+### tck rose with the supply before any clamp conducted
+
+On the committed netlists tck reached 9.09 % of the final VDD during a 10 us
+supply ramp at ss, 5.66 % during a 1 ms ramp, 5.93 % at tt (10 us) and
+6.73 % at ss, 1.95 V, 0 C (10 us). For the first microseconds of a fast ramp
+every node follows vdd through its capacitances: tck sat at 19 % of vdd and
+hold at 32 %, so the restorer's clamp conducted only once vdd passed 0.6 V at
+ss. On a 1 ms ramp at ss, leakage set the same share until vdd reached
+0.41 V. Three changes hold tck down:
+
+- xholdcap, 0.33 pF from hold to vdd, carries hold to about 80 % of vdd
+  while the lift is still off.
+- An lvt clamp in the reset switch (xtckhold, gate on hold) conducts from
+  hold at about 0.3 V at ss. With tck low it carries nothing, and with tck
+  high it leaks under 1 fC a cycle at ff.
+- A gate of 2/2 on tck (xtckcap, 34 fF with tck high) slows the coupled rise.
+
+| Corner | 10 us ramp | 1 ms ramp | 10 ms ramp |
+|---|---|---|---|
+| tt | 2.64 % (5.93 %) | 0.81 % (2.44 %) | 0.26 % (1.05 %) |
+| ss | 4.22 % (9.09 %) | 1.91 % (5.66 %) | 0.90 % (3.97 %) |
+| ff | 1.51 % (3.18 %) | 0.19 % (0.44 %) | 0.032 % (0.092 %) |
+| ff_hot_low | 1.91 % (4.00 %) | 0.21 % (0.51 %) | 0.034 % (0.099 %) |
+| ss_cold_high | 3.17 % (6.73 %) | 1.48 % (4.23 %) | 0.73 % (3.04 %) |
+| ss_hot_high | 1.99 % | 0.41 % | 0.093 % |
+| sf | 2.39 % | 0.57 % | 0.14 % |
+| fs | 2.87 % | 1.04 % | 0.45 % |
+| ss_cap_low | 4.22 % | 1.90 % | 1.00 % |
+| ff_cap_high | 1.51 % | 0.19 % | 0.032 % |
+| tt_v14 | 3.24 % | 0.95 % | 0.31 % |
+| tt_v195 | 2.46 % | 0.76 % | 0.27 % |
+
+The table gives ramps.tck_peak_pct, the highest tck from t = 0 until shortly
+before the first full edge, with the committed netlists in brackets where
+they were run. These peaks depend on the restorer's output stage as well,
+which loads and couples tck.
+
+### Later release
+
+The heavier lift stack and the diode load alive, so the replica reaches the
+inverter's trip later. With the isrc bench's 1 ms supply ramp to 1.95 V the
+release comes 5.6 ms after t = 0 instead of 4.0 ms at ff, and 487 ms instead
+of 322 ms at ss. The first full edge after a 1 ms ramp now follows 1.36 to
+1.62 periods after the ramp at the twelve start-up points (startup bench,
+1.24 to 1.39 before), and after 10 us, 1 ms and 10 ms ramps 1.36 to 1.63
+periods (ramps bench).
+
+### Drawn cells in their slots
+
+The power-up hold sits under the ramp bank, whose nwell starts 2.7 um above
+the hold's, so the hold may grow by at most 1.4 um. Its two new tracks (rep
+and lift) cost 1.8 um, so xrisecap and xholdcap are 5.1 um wide instead of
+6 um, with xrisecap 11.8 um long to keep its area. With xholdcap drawn left
+of the replica, the hold's port label came to lie left of bias, and the top
+level's climb to the lanes shorted bias and hold in the core's LVS. xholdcap
+now sits right of the replica.
+
+In the reset switch the nfet row was already the longer one. xkeepn is now
+L = 4 instead of 8 to make room for the clamp and the tck gate, and it is
+still the weakest device of the latch. ens powers up low, and it clears
+within 39 ns of tck at every corner of benches/own.toml. The device order of
+both rows was chosen so that no two verticals meet with the track list
+unchanged.
+
+### Lift leakage at fs (open)
+
+At fs, 1.8 V, 27 C the pfet_01v8_lvt 0.42/4 leaks 48 pA with Vgs = 0, 80 times
+its leakage at tt, and the stack leaks 44 pA. The hold then costs 26.6 pJ of a
+336 ms cycle (charge bench), 29.7 pJ before these changes (energy bench), so
+it alone nearly fills the 30 pJ budget at that corner. Stacks at constant
+strength cut it by at most a third (33 pA for three 2/4).
+
+### Storage runs stalled at tt and ss (open)
+
+With the restorer under redesign, the charge bench stopped with "Timestep too
+small" at the first pulse on alive at tt (64.1 ms) and at ss (0.450 s), when
+the first pulse came within a few milliseconds of the timer's own release. With
+the committed restorer the same netlists gave a storage ratio of 875 and
+2.36 pW for the hold at tt. At ff, ff_hot_low, ss_hot_high, sf, fs and
+ff_cap_high the ratio is 850 to 1116 with the restorer under redesign.
+
+### New corner ss_cold_high
+
+benches/own.toml now has ss at 1.95 V and 0 C. There the current cell's
+isrc_copy reads 0.309 against 0.3, which no change here touches, and it stays
+open for the current cell.
