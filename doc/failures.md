@@ -788,3 +788,23 @@ ff_cap_high the ratio is 850 to 1116 with the restorer under redesign.
 benches/own.toml now has ss at 1.95 V and 0 C. There the current cell's
 isrc_copy reads 0.309 against 0.3, which no change here touches, and it stays
 open for the current cell.
+
+## Third cut: restorer charge on the extracted layout (open)
+
+The restorer's budget is 0.5 pC a cycle at tt, counting the trip, the tck
+high time and the return. The energy bench on the extracted leaves
+(`signoff sim benches/drawn.toml energy --corner tt`) gave:
+
+| Attempt | Restorer and its surroundings | Trip + high + return at tt |
+|---|---|---|
+| 1 | the latch drawn left of the lanes, one lvt up device, no high keeper; the former hold and reset switch, the former wire loads (tck 4.3 fF) | 0.496 pC |
+| 2 | as 1, with the inverter on s1 and the output pfet at minimum width | 0.556 pC |
+| 3 | the drawn restorer: lvt keeper on s1, stacked up path, widths of 1; the redrawn hold and reset switch, whose 34 fF gate holds tck down on fast ramps; wire loads of the redrawn core (tck 10.5 fF, busy 16.9 fF) | 0.671 pC |
+
+Narrower devices slowed s2 and tck, and the output stage and the late copies
+then conducted longer, so attempt 2 cost more. In attempt 3 tck's load
+(buffer, wire, the reset switch's gates and its 34 fF gate) takes about
+0.1 pC, and the snap of busy, now on a longer wire, about 0.05 pC. The
+restorer drawn next to the reset switch and the tck pin would cut the wire,
+but it is 43.7 um wide and the right-hand column has 34 um, so it waits for
+the drawn top. The row stays open.
