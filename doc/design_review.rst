@@ -54,14 +54,13 @@ Runs named below:
      - A front starved by one long device carries microamps through the slow
        crossing.
      - Blocks power.
-     - Front starved by a native nfet at Vgs = 0 and an lvt pfet with its gate
-       on its source, then a regenerative stage, and a comparator that
-       regenerates busy before it enters the restorer's window.
-     - *Run*, own row charge, the restorer driven by a dls_schmitt at tt:
-       4.07 pC a rising edge, 2.62 pC a falling edge, 18.9 pJ a cycle
-       (schematic). CI power at tt: 0.177 nW on the schematic, 0.437 nW on the
-       extracted leaves (52 pJ a cycle against the 30 pJ target, which no row
-       judges; open in the design failures and stated in the datasheet).
+     - The front no longer crosses at all: the restorer is a latch whose set
+       and reset branches are armed by a late copy of tck and which snaps busy
+       to its rails (case 25). The starved front it replaces cost 24.4 pC a
+       cycle at tt on the extracted leaves.
+     - *Run*, energy: the restorer takes 1.35 pJ of 8.24 pJ a cycle at tt
+       (extracted); CI power at tt: 0.0696 nW (extracted), energy_typ
+       8.24 pJ.
    * - 4
      - The reset switch leaks into the ramp near 0 V and junctions draw out
        near VH, so an unsigned figure can miss the worst case.
