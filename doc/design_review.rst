@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reviews that had no part in it: once before
-any circuit was designed, and once after the first cut had run. Each review
+The plan was reviewed three times by reviews that had no part in it: once before
+any circuit was designed, once after the first cut had run, and once after the
+timer was drawn. Each review
 worked concrete cases with figures from the kit's models and, in the second
 round, from the first cut's measured figures. The table keeps every case that
 held, its fix and the test or run that covers it now in the rebuilt timer. A
