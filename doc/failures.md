@@ -721,23 +721,34 @@ ss. On a 1 ms ramp at ss, leakage set the same share until vdd reached
 
 | Corner | 10 us ramp | 1 ms ramp | 10 ms ramp |
 |---|---|---|---|
-| tt | 2.64 % (5.93 %) | 0.81 % (2.44 %) | 0.26 % (1.05 %) |
-| ss | 4.22 % (9.09 %) | 1.91 % (5.66 %) | 0.90 % (3.97 %) |
-| ff | 1.51 % (3.18 %) | 0.19 % (0.44 %) | 0.032 % (0.092 %) |
-| ff_hot_low | 1.91 % (4.00 %) | 0.21 % (0.51 %) | 0.034 % (0.099 %) |
-| ss_cold_high | 3.17 % (6.73 %) | 1.48 % (4.23 %) | 0.73 % (3.04 %) |
-| ss_hot_high | 1.99 % | 0.41 % | 0.093 % |
-| sf | 2.39 % | 0.57 % | 0.14 % |
-| fs | 2.87 % | 1.04 % | 0.45 % |
-| ss_cap_low | 4.22 % | 1.90 % | 1.00 % |
-| ff_cap_high | 1.51 % | 0.19 % | 0.032 % |
-| tt_v14 | 3.24 % | 0.95 % | 0.31 % |
-| tt_v195 | 2.46 % | 0.76 % | 0.27 % |
+| tt | 1.61 % (5.93 %) | 0.81 % (2.44 %) | 0.26 % (1.05 %) |
+| ss | 3.14 % (9.09 %) | 1.21 % (5.66 %) | 0.67 % (3.97 %) |
+| ff | 0.99 % (3.18 %) | 0.19 % (0.44 %) | 0.032 % (0.092 %) |
+| ff_hot_low | 1.25 % (4.00 %) | 0.21 % (0.51 %) | 0.034 % (0.099 %) |
+| ss_cold_high | 1.90 % (6.73 %) | 1.48 % (4.23 %) | 0.73 % (3.04 %) |
+| ss_hot_high | 1.27 % | 0.41 % | 0.093 % |
+| sf | 1.46 % | 0.57 % | 0.14 % |
+| fs | 1.78 % | 1.04 % | 0.45 % |
+| ss_cap_low | 2.54 % | 1.90 % | 1.00 % |
+| ff_cap_high | 0.99 % | 0.19 % | 0.032 % |
+| tt_v14 | 1.99 % | 0.95 % | 0.31 % |
+| tt_v195 | 1.51 % | 0.76 % | 0.27 % |
 
 The table gives ramps.tck_peak_pct, the highest tck from t = 0 until shortly
 before the first full edge, with the committed netlists in brackets where
-they were run. These peaks depend on the restorer's output stage as well,
-which loads and couples tck.
+they were run. xtckcap was 2/0.6 at first and grew to 2/2 after the first
+extracted runs. The 10 us column and the ss row come from the final
+netlists, the other 1 ms and 10 ms figures from the smaller gate, which can
+only have raised them (the worst 10 us figure then was 4.22 % at ss). These
+peaks depend on the restorer's output stage as well, which loads and couples
+tck.
+
+On the extracted leaves (benches/drawn.toml, `make gds` with the final
+cells) tck reaches 6.11 % at ss and 4.05 % at ss_cold_high during a 10 us
+ramp, 7.41 % and 5.53 % with the smaller tck gate. The drawn restorer
+couples its output to hold, s2 and vdd (1.46, 2.68 and 0.73 fF), so tck
+follows 29 % of vdd at the start of the ramp instead of 20 % on the
+schematic. This stays open.
 
 ### Later release
 
