@@ -637,7 +637,8 @@ device at ff). The switch draws 17.6 pA at ff with en high and 8.7 pA with en
 low (1 ms averages of a transient of the switch alone), and no more at any
 other corner of benches/own.toml. It clears ens within 39 ns of tck at ss and
 costs 0.31 pJ a cycle at ff, 0.49 pJ at tt and 0.22 pJ at ss (8.03, 1.41 and
-0.30 pJ before).
+0.30 pJ before). On the extracted leaves (benches/drawn.toml, energy bench) it
+costs 0.44, 0.61 and 0.28 pJ.
 
 ### Stacking the lift cut little of its leakage
 
@@ -662,8 +663,9 @@ that keeps the lift's strength must be wider by nearly as much as it is
 longer. The hold uses two 1.2/4, the smallest stack that is at least as
 strong at every point. The larger stacks loaded alive so much that the
 release came 0.6 to 0.7 periods later at ff than before. The hold now costs
-1.56 pJ a cycle at ff (1.83 pJ before), 0.257 pJ at tt (0.230 pJ before, since
-the wider devices leak more there) and 0.065 pJ at ss (0.062 pJ).
+1.56 pJ a cycle at ff (1.83 pJ before), 0.258 pJ at tt (0.230 pJ before, since
+the wider devices leak more there) and 0.065 pJ at ss (0.062 pJ). On the
+extracted leaves it costs 1.73, 0.281 and 0.071 pJ.
 
 ### Release kicked the current cell through the replica
 
@@ -791,8 +793,9 @@ With the restorer under redesign, the charge bench stopped with "Timestep too
 small" at the first pulse on alive at tt (64.1 ms) and at ss (0.450 s), when
 the first pulse came within a few milliseconds of the timer's own release. With
 the committed restorer the same netlists gave a storage ratio of 875 and
-2.36 pW for the hold at tt. At ff, ff_hot_low, ss_hot_high, sf, fs and
-ff_cap_high the ratio is 850 to 1116 with the restorer under redesign.
+2.36 pW for the hold at tt. With the restorer under redesign the ratio is 782
+to 1288 at ff, ff_hot_low, ss_hot_high, sf, fs, ff_cap_high, tt_v14 and
+tt_v195, and the hold draws 1.42 pW at tt_v14 and 3.40 pW at tt_v195.
 
 ### New corner ss_cold_high
 
