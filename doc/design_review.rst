@@ -354,3 +354,9 @@ Runs named below, besides those of the first two rounds:
        restorer has fewer such pfets.
      - *Run*, energy at ss_cold_high (own rows energy_corners and
        restorer_charge).
+   * - 35
+     - Documents said en low stops the timer at once, and omitted the tck
+       high time's wiring model.
+     - Misleads users.
+     - en acts at the next tick; the high time names its wiring.
+     - Datasheet Pins and Cycle, README Ports.

@@ -39,7 +39,7 @@ comparator is alive, on slow supply ramps and on a supply dip.
 |---|---|---|
 | vdd | supply | 1.4 to 1.95 V |
 | vss | ground | substrate and return |
-| en | input | CMOS level. Low holds the ramp in reset and tck low. A tck pulse in flight completes |
+| en | input | CMOS level. Low takes effect at the next tick: a ramp that is charging when en falls still gives one tck pulse, up to one period later, and then the ramp is held empty and tck low. A tck pulse in flight completes |
 | trim0, trim1, trim2 | input | static CMOS levels, binary weights 1, 2, 4 on C = Cu (6 + code) |
 | tck | output | full-swing clock into one sky130_fd_sc_hd__buf_2 input |
 

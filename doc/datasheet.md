@@ -28,7 +28,7 @@ in doc/sweeps.md.
 |---|---|---|
 | vdd | supply | 1.4 to 1.95 V |
 | vss | ground | substrate and return |
-| en | input | CMOS level. Low holds the ramp empty and tck low. A tck pulse in flight completes |
+| en | input | CMOS level. Low takes effect at the next tick: a ramp that is charging when en falls still gives one tck pulse, up to one period later, and then the ramp is held empty and tck low. A tck pulse in flight completes |
 | trim0, trim1, trim2 | input | static CMOS levels, code = trim2 trim1 trim0, C = Cu (6 + code) |
 | tck | output | full-swing clock into one sky130_fd_sc_hd__buf_2 input |
 
@@ -261,7 +261,8 @@ review, case 30).
 ![One cycle of the inner nodes at tt, extracted](cycle.png)
 
 `make cycle` records one settled cycle of the inner nodes on the extracted
-layout. The comparator pulls busy down slowly as the ramp nears VH. The
+leaves, with the top-level wiring lumped to vss as ip/fossa_tick.sp has it.
+The comparator pulls busy down slowly as the ramp nears VH. The
 restorer's latch node s1 creeps up against its nanoamp keeper until it
 closes the loop through the lvt down path, snaps busy to vss and sets tck.
 tck empties the ramp, late arms the reset branch, and busy returns at the
@@ -274,12 +275,17 @@ and brings tck low.
 | Ramp at the tck rise (VH) | 0.300 V | 0.278 V | 0.336 V |
 | Ramp overshoot | 5.8 mV | 2.3 mV | 7.5 mV |
 | Ramp emptied in | 66 ns | 113 ns | 55 ns |
-| tck high time | 203 us | 3.05 ms | 10.4 us |
+| tck high time (lumped wiring, see below) | 203 us | 3.05 ms | 10.4 us |
 | busy at the tck rise | 0.025 V | 0.006 V | 0.047 V |
 | busy at the tck fall | 1.01 V | 0.97 V | 1.03 V |
 | busy snapped to vss, its snap against lateb | 0.57 ns, 4.5 ns to spare | 2.1 ns, 13 ns to spare | 0.48 ns, 3.4 ns to spare |
 | busy snapped to vdd, its snap against lateb | 14 ns, 6.3 ns to spare | 51 ns, 29 ns to spare | 10 ns, 3.8 ns to spare |
 | Energy a cycle | 8.25 pJ | 5.49 pJ | 10.8 pJ |
+
+The tck high time ends when busy returns at the comparator's picoamps, so it
+follows busy's load. On the core extracted whole, busy's wiring couples to its
+neighbouring nets rather than to vss alone, and the pulse is shorter; no
+whole-core high time was run for this table.
 
 The snap of busy couples cmp down to -0.22 V at the tick at tt and ff, under
 a junction's forward voltage. While tck is high, s1 stays within 0.05 V of
