@@ -282,10 +282,10 @@ and brings tck low.
 | busy snapped to vdd, its snap against lateb | 14 ns, 6.3 ns to spare | 51 ns, 29 ns to spare | 10 ns, 3.8 ns to spare |
 | Energy a cycle | 8.25 pJ | 5.49 pJ | 10.8 pJ |
 
-The tck high time ends when busy returns at the comparator's picoamps, so it
-follows busy's load. On the core extracted whole, busy's wiring couples to its
-neighbouring nets rather than to vss alone, and the pulse is shorter; no
-whole-core high time was run for this table.
+Because busy's slow return ends the tck pulse, the high time follows busy's
+load. On the core extracted whole, busy's wiring couples to its neighbouring
+nets rather than to vss alone, and the pulse is shorter. No whole-core high
+time was run for this table.
 
 The snap of busy couples cmp down to -0.22 V at the tick at tt and ff, under
 a junction's forward voltage. While tck is high, s1 stays within 0.05 V of
