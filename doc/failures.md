@@ -750,7 +750,9 @@ cells) tck reaches 6.11 % at ss and 4.05 % at ss_cold_high during a 10 us
 ramp, 7.41 % and 5.53 % with the smaller tck gate. The drawn restorer
 couples its output to hold, s2 and vdd (1.46, 2.68 and 0.73 fF), so tck
 follows 29 % of vdd at the start of the ramp instead of 20 % on the
-schematic. This stays open.
+schematic. A later run of the committed cells (`signoff sim
+benches/drawn.toml ramps --corner ss,ss_cold_high --at tramp=10u`) gives
+5.44 % at ss and 4.05 % at ss_cold_high, so ss still misses. This stays open.
 
 ### Later release
 
@@ -796,6 +798,12 @@ the committed restorer the same netlists gave a storage ratio of 875 and
 2.36 pW for the hold at tt. With the restorer under redesign the ratio is 782
 to 1288 at ff, ff_hot_low, ss_hot_high, sf, fs, ff_cap_high, tt_v14 and
 tt_v195, and the hold draws 1.42 pW at tt_v14 and 3.40 pW at tt_v195.
+
+With the committed restorer (`signoff sim benches/own.toml charge`) the bench
+runs at tt again, with a storage ratio of 1069 and 2.36 pW for the hold. At
+ss, ss_cap_low and ss_cold_high the transient still aborts with "timestep too
+small" on the load buffer's supply at 0.45 to 0.50 s, so the edge and storage
+rows have no figure at those corners.
 
 ### New corner ss_cold_high
 
